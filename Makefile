@@ -1,0 +1,31 @@
+# xo16m build
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PRIMS := $(wildcard prims/*.tcl)
+LAYOUTS := guard_ring_test mirror_test resistor_test gm_core
+EMITTED := guard_ring_test mirror_test resistor_test
+
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+SPICE := $(EMITTED:%=build/spice/%.spice)
+
+.PHONY: all test clean
+all: $(GDS) $(SPICE)
+
+build/gds/%.gds: cells/%.tcl $(PRIMS) scripts/build_cell.tcl
+	@mkdir -p build/gds build/magic
+	cd build/magic && CELL=$* SCRIPT=../../$< OUT=../gds/$*.gds $(MAGIC) ../../scripts/build_cell.tcl > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; cat build/magic/$*.log; exit 1; }
+
+build/spice/%.spice: cells/%.tcl $(PRIMS)
+	@mkdir -p build/spice
+	tclsh $< > $@.tmp && mv $@.tmp $@
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/xo16m.toml
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+# Block assembly: rows in guard rings, joined by a bus of met1 lines
+
+source [file join [file dirname [info script]] mirror.tcl]
+source [file join [file dirname [info script]] resistor.tcl]
+
+namespace eval assemble {
+    # Gaps between stacked elements, between blocks, and the bus pitch
+    variable gap 0.8
+    variable block_gap 1.2
+    variable clearance 0.6
+    variable bus_pitch 0.8
+    variable bus_width 0.3
+}
+
+# Interdigitate unit counts symmetrically, e.g. {P 1 Q 1 R 4 B 6}
+#
+# Each letter's units are split evenly between the two halves, which are
+# mirror images, and an odd unit left over goes to the centre.
+proc assemble::interdigitate {counts} {
+    set half {}
+    set centre {}
+    set total 0
+    dict for {letter count} $counts {
+        layout::whole "interdigitate: count of $letter" $count 1
+        if {$count % 2} { lappend centre $letter }
+        set halves($letter) [expr {$count / 2}]
+        incr total $halves($letter)
+    }
+    # Spread the halves like a line drawn on a grid
+    set placed [dict create]
+    dict for {letter count} $counts { dict set placed $letter 0 }
+    for {set i 0} {$i < $total} {incr i} {
+        set best {}
+        set lag -1.0
+        dict for {letter count} $counts {
+            if {$halves($letter) == 0} continue
+            set due [expr {($i + 1.0) * $halves($letter) / $total - [dict get $placed $letter]}]
+            if {$due > $lag + 1e-9} {
+                set lag $due
+                set best $letter
+            }
+        }
+        lappend half $best
+        dict incr placed $best
+    }
+    return [list {*}$half {*}$centre {*}[lreverse $half]]
+}
+
+# Extent and drawing of one element, by its kind
+proc assemble::extent {element} {
+    lassign $element kind parameters
+    return [${kind}::extent $parameters]
+}
+
+proc assemble::draw_element {element} {
+    lassign $element kind parameters
+    return [${kind}::draw $parameters]
+}
+
+# Place elements bottom up inside one ring whose inner box starts at x0 y0
+#
+# Returns the ring's outer box and a list of {net layer x0 y0 x1 y1} pins.
+proc assemble::block {type elements x0 y0 ring_width {bulk vss}} {
+    variable gap
+    variable clearance
+    set pins {}
+    set inner_x [expr {$x0 + $ring_width + $clearance}]
+    set y [expr {$y0 + $ring_width + $clearance}]
+    set boxes {}
+    foreach element $elements {
+        lassign $element kind parameters
+        dict set parameters ring 0
+        dict set parameters origin {0 0}
+        lassign [${kind}::extent $parameters] a0 b0 a1 b1
+        dict set parameters origin [list [expr {$inner_x - $a0}] [expr {$y - $b0}]]
+        set drawn [${kind}::draw $parameters]
+        lappend boxes [dict get $drawn box]
+        lappend pins {*}[dict get $drawn pins]
+        set y [expr {$y + ($b1 - $b0) + $gap}]
+    }
+    set contents [layout::union {*}$boxes]
+    set inner [layout::grow $contents $clearance]
+    set ring [guard_ring::draw [list type $type inner $inner width $ring_width contents $contents clearance $clearance]]
+    lassign $ring r0 r1 r2 r3
+    set inset [expr {$type eq "ntap" ? 0.18 : 0.0}]
+    lappend pins [list $bulk ring [expr {$r0 + $inset}] [expr {$r1 + $inset}] [expr {$r0 + $inset + $ring_width}] [expr {$r1 + $inset + $ring_width}]]
+    return [list $ring $pins]
+}
+
+# Join every pin to a met1 line of its net in a bus left of x_right
+#
+# Pins are met2 rectangles that nothing else crosses on their way left, and
+# ring corners on met1. Returns {net {x y0 y1}} for the lines drawn.
+proc assemble::bus {pins nets x_right} {
+    variable bus_pitch
+    variable bus_width
+    set lines [dict create]
+    set index 0
+    foreach net $nets {
+        set x [expr {$x_right - $bus_pitch / 2.0 - $index * $bus_pitch}]
+        dict set lines $net [list $x {} {}]
+        incr index
+    }
+    set reach [dict create]
+    foreach pin $pins {
+        lassign $pin net layer x0 y0 x1 y1
+        if {![dict exists $lines $net]} {
+            error "bus: net \"$net\" has no line"
+        }
+        set x [lindex [dict get $lines $net] 0]
+        if {$layer eq "ring"} {
+            # Ring corner: via up, then left on met2
+            set cx [expr {($x0 + $x1) / 2.0}]
+            set cy [expr {($y0 + $y1) / 2.0}]
+            layout::via1 $cx $cy
+            set y0 [expr {$cy - 0.13}]
+            set y1 [expr {$cy + 0.13}]
+            set x0 [expr {$cx - 0.16}]
+        } elseif {$layer ne "metal2"} {
+            error "bus: pin of \"$net\" is on $layer, not met2"
+        }
+        set cy [expr {($y0 + $y1) / 2.0}]
+        set half [expr {max(0.13, ($y1 - $y0) / 2.0)}]
+        layout::rect metal2 [expr {$x - 0.16}] [expr {$cy - $half}] $x0 [expr {$cy + $half}]
+        layout::via1 $x $cy
+        dict lappend reach $net $cy
+    }
+    set drawn [dict create]
+    dict for {net ys} $reach {
+        set x [lindex [dict get $lines $net] 0]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        layout::rect metal1 [expr {$x - $bus_width / 2.0}] $low [expr {$x + $bus_width / 2.0}] $high
+        dict set drawn $net [list $x $low $high]
+    }
+    foreach net $nets {
+        if {![dict exists $drawn $net]} {
+            error "bus: net \"$net\" has no pin"
+        }
+    }
+    return $drawn
+}
