@@ -7,7 +7,7 @@ set pmos   {type pfet w 4 l 0.5 fingers 2}
 set nref   {type nfet w 2 l 1 fingers 2}
 set small  {type nfet w 1 l 0.5 fingers 2}
 set psmall {type pfet w 1 l 0.5 fingers 2}
-set mirror_units {P 1 Q 1 R 8 B 12}
+set mirror_units {P 2 Q 2 R 8 B 12}
 set switch_units 4
 set reference_units {K 4}
 set gm_row {type nfet w 5 l 0.5 fingers 2}

@@ -12,38 +12,39 @@ namespace eval assemble {
     variable bus_width 0.3
 }
 
-# Interdigitate unit counts symmetrically, e.g. {P 1 Q 1 R 4 B 6}
+# Interdigitate unit counts symmetrically, e.g. {P 2 Q 2 R 8 B 12}
 #
-# Each letter's units are split evenly between the two halves, which are
-# mirror images, and an odd unit left over goes to the centre.
+# Each letter's units are split evenly between two halves that are mirror
+# images, so at most one letter may have an odd count; its last unit goes to
+# the centre. Within a half, each unit sits at its letter's evenly spaced
+# ideal place, and ties go to the letter with more units, then by name, so
+# the order of the counts does not matter.
 proc assemble::interdigitate {counts} {
-    set half {}
-    set centre {}
+    if {[llength $counts] == 0 || [llength $counts] % 2} {
+        error "interdigitate: counts must be letter count pairs, not \"$counts\""
+    }
+    set odd {}
     set total 0
     dict for {letter count} $counts {
         layout::whole "interdigitate: count of $letter" $count 1
-        if {$count % 2} { lappend centre $letter }
-        set halves($letter) [expr {$count / 2}]
-        incr total $halves($letter)
+        if {$count % 2} { lappend odd $letter }
+        incr total [expr {$count / 2}]
     }
-    # Spread the halves like a line drawn on a grid
-    set placed [dict create]
-    dict for {letter count} $counts { dict set placed $letter 0 }
-    for {set i 0} {$i < $total} {incr i} {
-        set best {}
-        set lag -1.0
-        dict for {letter count} $counts {
-            if {$halves($letter) == 0} continue
-            set due [expr {($i + 1.0) * $halves($letter) / $total - [dict get $placed $letter]}]
-            if {$due > $lag + 1e-9} {
-                set lag $due
-                set best $letter
-            }
+    if {[llength $odd] > 1} {
+        error "interdigitate: [join $odd {, }] have odd counts; a symmetric pattern allows one at most"
+    }
+    set places {}
+    dict for {letter count} $counts {
+        set half [expr {$count / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            lappend places [list [expr {($k + 0.5) * $total / $half}] [expr {-$count}] $letter]
         }
-        lappend half $best
-        dict incr placed $best
     }
-    return [list {*}$half {*}$centre {*}[lreverse $half]]
+    set half {}
+    foreach place [lsort -real -index 0 [lsort -integer -index 1 [lsort -index 2 $places]]] {
+        lappend half [lindex $place 2]
+    }
+    return [list {*}$half {*}$odd {*}[lreverse $half]]
 }
 
 # Extent and drawing of one element, by its kind

@@ -35,6 +35,7 @@ proc guard_ring::check {parameters} {
         if {[llength $contents] != 4} {
             error "guard_ring: contents must be a box {x0 y0 x1 y1}, not \"$contents\""
         }
+        foreach value $contents { layout::number "guard_ring: contents corner" $value }
         lassign $contents c0 d0 c1 d1
         if {$c0 - $clearance < $x0 - 1e-9 || $d0 - $clearance < $y0 - 1e-9
                 || $c1 + $clearance > $x1 + 1e-9 || $d1 + $clearance > $y1 + 1e-9} {

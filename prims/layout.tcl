@@ -82,7 +82,8 @@ proc layout::grow {box margin} {
 
 # Check that a value is a number within bounds
 proc layout::number {what value {min {}} {max {}}} {
-    if {![string is double -strict $value]} {
+    # Plain decimal only: Tcl would also take NaN, Inf and hexadecimal
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$what must be a number, not \"$value\""
     }
     if {$min ne {} && $value < $min} {

@@ -321,7 +321,7 @@ proc mirror::emit {name parameters} {
     foreach letter [gates $p] {
         if {$letter eq {}} {
             incr dummy
-            lappend lines "XD$dummy $source $source $source $bulk $model w=$w l=$l"
+            lappend lines "XDUMMY$dummy $source $source $source $bulk $model w=$w l=$l"
         } else {
             incr index
             lappend lines "X$letter$index [dict get $drains $letter] $gate $source $bulk $model w=$w l=$l"

@@ -39,6 +39,12 @@ proc resistor::check {parameters} {
     if {$a eq $b} {
         error "resistor: both ends are on net \"$a\""
     }
+    # Inner nodes are the prefix in lower case and a number
+    foreach net [list $a $b $bulk] {
+        if {[regexp "^[string tolower $prefix]\[0-9\]+\$" [string tolower $net]]} {
+            error "resistor: net \"$net\" clashes with the inner node names [string tolower $prefix]1 to [string tolower $prefix][expr {$segments - 1}]"
+        }
+    }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $prefix]} {
         error "resistor: prefix \"$prefix\" is not a plain name"
     }
@@ -92,8 +98,8 @@ proc resistor::draw {parameters} {
         layout::rect xpolyres $x [expr {$oy + $head}] [expr {$x + $width}] [expr {$oy + $head + $body}]
         layout::rect xpolycontact $x [expr {$oy + $head + $body}] [expr {$x + $width}] [expr {$oy + $top}]
         foreach y [list $oy [expr {$oy + $head + $body}]] {
-            layout::rect metal1 [expr {$x + 0.05}] [expr {$y + 0.03}] [expr {$x + 0.30}] [expr {$y + $head - 0.03}]
-            layout::rect viali [expr {$x + 0.08}] [expr {$y + 0.085}] [expr {$x + 0.27}] [expr {$y + $head - 0.09}]
+            layout::rect metal1 [expr {$x + 0.05}] [expr {$y + 0.02}] [expr {$x + 0.30}] [expr {$y + $head - 0.02}]
+            layout::rect viali [expr {$x + 0.08}] [expr {$y + 0.085}] [expr {$x + 0.27}] [expr {$y + $head - 0.085}]
         }
     }
 
@@ -105,7 +111,7 @@ proc resistor::draw {parameters} {
         } else {
             set y $oy
         }
-        layout::rect metal1 [expr {$x + 0.05}] [expr {$y + 0.03}] [expr {$x + $pitch + 0.30}] [expr {$y + $head - 0.03}]
+        layout::rect metal1 [expr {$x + 0.05}] [expr {$y + 0.02}] [expr {$x + $pitch + 0.30}] [expr {$y + $head - 0.02}]
     }
 
     # End pads on met2, at different heights so their tracks never meet
