@@ -82,62 +82,89 @@ proc assemble::block {type elements x0 y0 ring_width {bulk vss}} {
     set contents [layout::union {*}$boxes]
     set inner [layout::grow $contents $clearance]
     set ring [guard_ring::draw [list type $type inner $inner width $ring_width contents $contents clearance $clearance]]
-    lassign $ring r0 r1 r2 r3
+    # The ring's tap, inside its well where it has one
     set inset [expr {$type eq "ntap" ? 0.18 : 0.0}]
-    lappend pins [list $bulk ring [expr {$r0 + $inset}] [expr {$r1 + $inset}] [expr {$r0 + $inset + $ring_width}] [expr {$r1 + $inset + $ring_width}]]
+    lappend pins [list $bulk ring {*}[layout::grow $ring -$inset] $ring_width]
     return [list $ring $pins]
 }
 
-# Join every pin to a met1 line of its net in a bus left of x_right
+# Join every pin to a met1 line of its net in a bus beside the blocks
 #
-# Pins are met2 rectangles that nothing else crosses on their way left, and
-# ring corners on met1. Returns {net {x y0 y1}} for the lines drawn.
-proc assemble::bus {pins nets x_right} {
+# Pins are met2 rectangles that nothing else crosses on their way to the
+# side, and rings, which are joined at their lower corner on that side. The
+# bus lies left of edge for side left, and right of it for side right.
+# Returns {net {x y0 y1}} for the lines drawn.
+proc assemble::bus {pins nets edge {side left}} {
     variable bus_pitch
     variable bus_width
+    set sign [expr {$side eq "left" ? -1 : 1}]
     set lines [dict create]
     set index 0
     foreach net $nets {
-        set x [expr {$x_right - $bus_pitch / 2.0 - $index * $bus_pitch}]
-        dict set lines $net [list $x {} {}]
+        dict set lines $net [expr {$edge + $sign * ($bus_pitch / 2.0 + $index * $bus_pitch)}]
         incr index
     }
     set reach [dict create]
     foreach pin $pins {
-        lassign $pin net layer x0 y0 x1 y1
+        lassign $pin net layer x0 y0 x1 y1 width
         if {![dict exists $lines $net]} {
             error "bus: net \"$net\" has no line"
         }
-        set x [lindex [dict get $lines $net] 0]
+        set x [dict get $lines $net]
         if {$layer eq "ring"} {
-            # Ring corner: via up, then left on met2
-            set cx [expr {($x0 + $x1) / 2.0}]
-            set cy [expr {($y0 + $y1) / 2.0}]
+            # Ring corner: via up to met2
+            set cx [expr {$side eq "left" ? $x0 + $width / 2.0 : $x1 - $width / 2.0}]
+            set cy [expr {$y0 + $width / 2.0}]
             layout::via1 $cx $cy
-            set y0 [expr {$cy - 0.13}]
-            set y1 [expr {$cy + 0.13}]
-            set x0 [expr {$cx - 0.16}]
+            lassign [list [expr {$cx - 0.16}] [expr {$cy - 0.13}] [expr {$cx + 0.16}] [expr {$cy + 0.13}]] x0 y0 x1 y1
         } elseif {$layer ne "metal2"} {
             error "bus: pin of \"$net\" is on $layer, not met2"
         }
         set cy [expr {($y0 + $y1) / 2.0}]
         set half [expr {max(0.13, ($y1 - $y0) / 2.0)}]
-        layout::rect metal2 [expr {$x - 0.16}] [expr {$cy - $half}] $x0 [expr {$cy + $half}]
+        set end [expr {$side eq "left" ? $x0 : $x1}]
+        layout::rect metal2 [expr {$x - $sign * 0.16}] [expr {$cy - $half}] $end [expr {$cy + $half}]
         layout::via1 $x $cy
         dict lappend reach $net $cy
     }
     set drawn [dict create]
-    dict for {net ys} $reach {
-        set x [lindex [dict get $lines $net] 0]
+    foreach net $nets {
+        if {![dict exists $reach $net]} {
+            error "bus: net \"$net\" has no pin"
+        }
+        set ys [dict get $reach $net]
+        set x [dict get $lines $net]
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         layout::rect metal1 [expr {$x - $bus_width / 2.0}] $low [expr {$x + $bus_width / 2.0}] $high
         dict set drawn $net [list $x $low $high]
     }
-    foreach net $nets {
-        if {![dict exists $drawn $net]} {
-            error "bus: net \"$net\" has no pin"
-        }
-    }
     return $drawn
+}
+
+# Join the lines of nets on two buses by met2 straps below both
+#
+# Each line is drawn down to its strap, and the straps are stacked below
+# bottom, one a net. Returns the lowest strap's lower edge.
+proc assemble::straps {left right nets bottom} {
+    variable bus_pitch
+    variable bus_width
+    set y [expr {$bottom - 0.6}]
+    foreach net $nets {
+        foreach bus [list $left $right] {
+            if {![dict exists $bus $net]} {
+                error "straps: net \"$net\" is not on both buses"
+            }
+        }
+        lassign [dict get $left $net] xl
+        lassign [dict get $right $net] xr
+        foreach x [list $xl $xr] bus [list $left $right] {
+            lassign [dict get $bus $net] - low
+            layout::rect metal1 [expr {$x - $bus_width / 2.0}] [expr {$y - 0.3}] [expr {$x + $bus_width / 2.0}] $low
+            layout::via1 $x $y
+        }
+        layout::rect metal2 [expr {$xl - 0.16}] [expr {$y - 0.15}] [expr {$xr + 0.16}] [expr {$y + 0.15}]
+        set y [expr {$y - $bus_pitch}]
+    }
+    return [expr {$y + $bus_pitch - 0.3}]
 }
