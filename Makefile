@@ -9,12 +9,19 @@ EMITTED := guard_ring_test mirror_test resistor_test
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 SPICE := $(EMITTED:%=build/spice/%.spice)
 
-.PHONY: all test clean
+# Layouts with no MOS device, which the guard-ring check refuses
+NO_MOS := resistor_test
+GUARDED := $(filter-out $(NO_MOS),$(LAYOUTS))
+PYTHON_EXE ?= python3
+
+.PHONY: all test clean guard-rings
 all: $(GDS) $(SPICE)
 
 build/gds/%.gds: cells/%.tcl $(PRIMS) scripts/build_cell.tcl
 	@mkdir -p build/gds build/magic
+	@rm -f $@
 	cd build/magic && CELL=$* SCRIPT=../../$< OUT=../gds/$*.gds $(MAGIC) ../../scripts/build_cell.tcl > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@! grep -q -E '^Error' build/magic/$*.log || { cat build/magic/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; cat build/magic/$*.log; exit 1; }
 
 build/spice/%.spice: cells/%.tcl $(PRIMS)
@@ -23,9 +30,13 @@ build/spice/%.spice: cells/%.tcl $(PRIMS)
 
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory guard-rings
 	signoff run signoff/xo16m.toml
 	@echo "Open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending || true
+
+guard-rings: $(GUARDED:%=build/gds/%.gds)
+	@status=0; for gds in $^; do $(PYTHON_EXE) checks/guard_ring.py $$gds || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -24,12 +24,6 @@ proc layout::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Erase one layer from a rectangle
-proc layout::erase {layer x0 y0 x1 y1} {
-    box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]
-    erase $layer
-}
-
 # Label a port on metal
 proc layout::pin {name layer x0 y0 x1 y1} {
     box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]

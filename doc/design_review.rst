@@ -1,0 +1,151 @@
+Design review of xo16m
+======================
+
+This table follows the findings of the plan's review, one row each, with the case from the second
+review of the plan that held. A row is marked open until the test or run in its last column exists
+and passes. Severity is the review's: serious findings could leave the block failing a row of the
+specification in use, minor ones could hide a fault or cost margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - A detector that holds the positive peak of xi mostly follows xi's mean, which falls as the
+       amplitude grows, so the trip fires at a fraction of the final amplitude and the boost ends
+       early.
+     - serious
+     - The detector compares the peak of xi with xi's low-passed mean through matched followers;
+       the trip lies at 80% to 90% of the settled amplitude; benches take the envelope as half the
+       per-cycle peak-to-peak.
+     - startup bench (amp_trip_pct, error outside 80% to 90%); a case with two bias currents in
+       both orders
+     - open
+   * - DR2
+     - A loop pole below the crystal envelope's rate makes the loop settle in about a millisecond,
+       so a short steady run reads an unregulated current; a fast-attack, slow-release detector
+       can squeg.
+     - serious
+     - The crystal envelope is the slow pole; the detector release and pair node take 10 to 20 us;
+       the steady bench presets the arm and the detector and fails when unsettled.
+     - envelope model in sizing/run.tcl; the steady bench's settle test; a synthetic unsettled
+       envelope that must fail
+     - open
+   * - DR3
+     - A start-up run that takes the settled value from its last 50 us reports a time that is too
+       short when the envelope still creeps up.
+     - serious
+     - The run goes on until the envelope moves less than 0.5% over one loop time constant, at
+       most 2.5 ms; no trip by 1.6 ms prints 1600.
+     - tests of the start-up measurement on synthetic envelopes
+     - open
+   * - DR4
+     - A boost latch set by en's edge powers up at random when en is tied high during the supply
+       ramp, and an operating point with en high sits at the latch's metastable point.
+     - serious
+     - boost = en and not tripped; tripped is reset with priority by en low and a power-on reset;
+       yin and loop set boost by .nodeset and fail when it is not at the rail.
+     - poweron row (ramp bench); boost_pct in benches/yin.sp and benches/loop.sp, which end with an
+       error below 90%
+     - open (the latch is not built; yin and loop check boost_pct)
+   * - DR5
+     - gm follows 1/R_B, so ss, -40 C with resistors high gives about three quarters of the sizing
+       gm and too little negative resistance.
+     - serious
+     - Every current is sized with the real reference at all seven corners; the worst corner is
+       ss, -40 C. Note that ngspice 45 applies no temperature coefficient to res_xhigh_po_0p35
+       (doc/gm_core.md), so the simulated spread is the devices' alone.
+     - tests/gm_core.test (ss_cold and tt against the hand calculation); reports/sizing.md; rneg at
+       all corners
+     - open (rneg is measured on the schematic only)
+   * - DR6
+     - The largest trim code and cap-high MIM put about 17.7 pF on each side, where the sizing gm
+       gives less than 750 ohm.
+     - serious
+     - Every row is held at trim code 15 through the locked trim_code; sizing covers codes 0 and 15
+       with each corner's MIM model.
+     - trim_code in every locked corner; reports/sizing.md at codes 0 and 15
+     - open
+   * - DR7
+     - The start-up and steady benches at every corner, with the fault reruns, do not fit the CI
+       time on two cores.
+     - serious
+     - The start-up bench stops once settled; trim bits are single MIM devices; doc/ci_time.md
+       keeps a timed table from a two-core run.
+     - doc/ci_time.md
+     - open (no transient bench exists yet)
+   * - DR8
+     - The loop gain Zf12 gm evaluated in the drain-common frame is several times too large.
+     - minor
+     - Sv is computed in the source-common frame of "Optimizing MMIC Reflection-Type Oscillators",
+       Fig. 3.
+     - tests/pierce.test against the loop bench at tt
+     - open
+   * - DR9
+     - A buffer inverter biased by its own feedback resistor pulls its input mean to the output
+       mean and skews the duty cycle.
+     - minor
+     - The input is biased from a shorted replica inverter.
+     - duty and duty_mc rows
+     - open
+   * - DR10
+     - Sizing the regulated branch to the current row could tempt weakening the design so that
+       the no_boost fault is caught.
+     - minor
+     - The regulated branch is sized for the loop's gain and range; start-up on it alone is a
+       reported result.
+     - the no_boost fault, listed as a miss if not caught
+     - open
+   * - DR11
+     - clk forced low at once when en falls can end on a runt pulse.
+     - minor
+     - Disabling is retimed to the squared signal's low phase.
+     - a disable case in the start-up or steady bench
+     - open
+   * - DR12
+     - With no crystal the boost runs until en falls and ready stays low.
+     - minor
+     - None in the circuit: a millisecond timer costs area and current. The datasheet states it.
+     - the datasheet
+     - open
+   * - DR13
+     - A floating bottom plate of an off trim unit follows xi below ground and turns its switch
+       partly on.
+     - minor
+     - Each off plate is held by a weak device.
+     - steady bench at code 15; a characterisation run at code 0
+     - open
+   * - DR14
+     - CL stood only in a comment of the locked file.
+     - minor
+     - xtal_cl is a locked parameter, and the reader fails on a missing value.
+     - tests of tcl/spec.tcl with a missing and a garbled value
+     - open
+   * - DR15
+     - A mirror_quarter patch that cut only the regulated branch could pass on the boost alone.
+     - minor
+     - The patch cuts every mirror output that feeds the transconductor.
+     - the mirror_quarter fault
+     - open
+   * - DR16
+     - At ss, -40 C the pair's tail has little headroom, and a follower level shift can switch the
+       pair off.
+     - minor
+     - The followers' level shift is chosen at ss, -40 C, 1.62 V.
+     - the sizing table; the current and startup rows at ss_cold
+     - open
+   * - R2-1
+     - At enable, xi charges through R_F while the mean filter lags, so the detector reads the bias
+       transient as amplitude and can set the latch before the crystal oscillates. Lower trim codes
+       charge xi faster and make it worse.
+     - serious
+     - The latch is held in reset, by a level, until the mean filter has caught up with xi after
+       enable or power-on; the start-up bench runs at code 0 as well as 15.
+     - startup bench at codes 0 and 15
+     - open (the latch is not built)
