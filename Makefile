@@ -3,8 +3,8 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PRIMS := $(wildcard prims/*.tcl)
-LAYOUTS := guard_ring_test mirror_test resistor_test gm_core
-EMITTED := guard_ring_test mirror_test resistor_test
+LAYOUTS := guard_ring_test mirror_test resistor_test pair_test gm_core
+EMITTED := guard_ring_test mirror_test resistor_test pair_test
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 SPICE := $(EMITTED:%=build/spice/%.spice)

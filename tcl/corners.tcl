@@ -3,6 +3,7 @@
 namespace eval corners {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $corners::root tcl spec.tcl]
 
 # Return the cards of one section of the kit's library, with whole paths
 proc corners::section {path name} {
@@ -80,37 +81,12 @@ proc corners::header {process res cap temp vdd} {
 
 # Read one corner of the limits file as a dict
 proc corners::lookup {name {path ""}} {
-    variable root
-    if {$path eq ""} {
-        set path [file join $root signoff xo16m.limits.toml]
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    foreach block [regexp -all -inline -line -indices {^\[\[corner\]\]\s*$} $text] {
-        set start [expr {[lindex $block 1] + 1}]
-        set stop [string first "\n\[" $text $start]
-        if {$stop < 0} {
-            set stop [string length $text]
-        }
-        set entry [dict create res typical cap typical]
-        foreach line [split [string range $text $start $stop] "\n"] {
-            if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $line -> key value]
-                    || [regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} {
-                dict set entry $key $value
-            }
-        }
-        if {[dict exists $entry name] && [dict get $entry name] eq $name} {
-            foreach key {process vdd temp} {
-                if {![dict exists $entry $key]} {
-                    error "corner $name in $path has no $key"
-                }
-            }
+    foreach entry [spec::corners $path] {
+        if {[dict get $entry name] eq $name} {
             return $entry
         }
     }
-    error "no corner $name in $path"
+    error "no corner $name in [spec::Path $path]"
 }
 
 # Return the header lines of a corner named in the limits file

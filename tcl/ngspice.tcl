@@ -57,7 +57,7 @@ proc ngspice::run {deck args} {
     puts $handle [join [list [lindex $lines 0] {*}[dict get $options -header] {*}$body] "\n"]
     close $handle
     set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10"
     close $handle
 
     # Run in the folder, so ngspice finds its own start-up file there
