@@ -3,8 +3,8 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PRIMS := $(wildcard prims/*.tcl)
-LAYOUTS := guard_ring_test mirror_test resistor_test pair_test gm_core
-EMITTED := guard_ring_test mirror_test resistor_test pair_test
+LAYOUTS := guard_ring_test mirror_test resistor_test pair_test mim_array_test gm_core c_xi c_xo
+EMITTED := guard_ring_test mirror_test resistor_test pair_test mim_array_test c_xi c_xo
 
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 SPICE := $(EMITTED:%=build/spice/%.spice)
@@ -15,7 +15,7 @@ GUARDED := $(filter-out $(NO_MOS),$(LAYOUTS))
 PYTHON_EXE ?= python3
 
 .PHONY: all test clean guard-rings
-all: $(GDS) $(SPICE)
+all: $(GDS) $(SPICE) reports/sizing.md
 
 build/gds/%.gds: cells/%.tcl $(PRIMS) scripts/build_cell.tcl
 	@mkdir -p build/gds build/magic
@@ -27,6 +27,12 @@ build/gds/%.gds: cells/%.tcl $(PRIMS) scripts/build_cell.tcl
 build/spice/%.spice: cells/%.tcl $(PRIMS)
 	@mkdir -p build/spice
 	tclsh $< > $@.tmp && mv $@.tmp $@
+
+# Sizing report from the schematics and the solver
+reports/sizing.md: sizing/run.tcl sizing/sizing.tcl sizing/admittance.sp sizing/arrays.sp \
+		$(wildcard tcl/*.tcl) cells/gm_core.spice cells/xo16m.spice \
+		build/spice/c_xi.spice build/spice/c_xo.spice signoff/xo16m.limits.toml
+	tclsh sizing/run.tcl
 
 test: all
 	tclsh tests/all.tcl

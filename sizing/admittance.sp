@@ -1,0 +1,101 @@
+gm_core and transconductor admittances for the sizing flow
+* The runner places the model lines, .temp, .param vdd and the cells after this title.
+
+* gm_core with the boost switched by the parameter boost_on
+Vdd vdd 0 {vdd}
+Vboost boost 0 {vdd * boost_on}
+Xcore xi xo boost vdd 0 gm_core
+I1 0 xi dc 0 ac 0
+I2 0 xo dc 0 ac 0
+
+* Replica of the transconductor, biased at gm_core's operating point
+Vgate rg 0 dc 0.6 ac 0
+Vdrain rd 0 dc 0.6 ac 0
+XMG rd rg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=48
+
+.control
+op
+let vxi = v(xi)
+let vxo = v(xo)
+echo "vxi_v = $&vxi"
+echo "vxo_v = $&vxo"
+
+* Currents of the reference, the mirror outputs and the transconductor
+let i_ref = 0
+let k = 1
+while k le 2
+  let i_ref = i_ref + @m.xcore.xmn1_{$&k}.msky130_fd_pr__nfet_01v8[id]
+  let k = k + 1
+end
+let i_reg = 0
+let k = 1
+while k le 32
+  let i_reg = i_reg + abs(@m.xcore.xmpr_{$&k}.msky130_fd_pr__pfet_01v8[id])
+  let k = k + 1
+end
+let i_boost = 0
+let k = 1
+while k le 60
+  let i_boost = i_boost + abs(@m.xcore.xmpb_{$&k}.msky130_fd_pr__pfet_01v8[id])
+  let k = k + 1
+end
+let i_mg = 0
+let k = 1
+while k le 48
+  let i_mg = i_mg + @m.xcore.xmg_{$&k}.msky130_fd_pr__nfet_01v8[id]
+  let k = k + 1
+end
+let i_ref_ua = i_ref * 1e6
+let i_reg_ua = i_reg * 1e6
+let i_boost_ua = i_boost * 1e6
+let i_mg_ua = i_mg * 1e6
+echo "i_ref_ua = $&i_ref_ua"
+echo "i_reg_ua = $&i_reg_ua"
+echo "i_boost_ua = $&i_boost_ua"
+echo "i_mg_ua = $&i_mg_ua"
+
+* Bias the replica where the transconductor sits
+alter vgate dc = $&vxi
+alter vdrain dc = $&vxo
+
+* Port 1 driven: gm_core by current, the replica by voltage
+alter I1 acmag = 1
+alter vgate acmag = 1
+ac lin 1 16meg 16meg
+let z11 = v(xi)
+let z21 = v(xo)
+let m11 = -i(vgate)
+let m21 = -i(vdrain)
+set first = $curplot
+
+* Port 2 driven
+alter I1 acmag = 0
+alter vgate acmag = 0
+alter I2 acmag = 1
+alter vdrain acmag = 1
+ac lin 1 16meg 16meg
+let z12 = v(xi)
+let z22 = v(xo)
+let m12 = -i(vgate)
+let m22 = -i(vdrain)
+let z11 = {$first}.z11
+let z21 = {$first}.z21
+let m11 = {$first}.m11
+let m21 = {$first}.m21
+
+* gm_core's admittances from its impedances
+let det = z11 * z22 - z12 * z21
+let c11 = z22 / det
+let c22 = z11 / det
+let c12 = -z12 / det
+let c21 = -z21 / det
+
+* Print real and imaginary parts, in siemens
+foreach name c11 c12 c21 c22 m11 m12 m21 m22
+  let part = real({$name})
+  echo "{$name}_g = $&part"
+  let part = imag({$name})
+  echo "{$name}_b = $&part"
+end
+.endc
+.end

@@ -1,0 +1,174 @@
+# Sizing flow procedures
+
+namespace eval sizing {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable frequency 16e6
+    variable pad 1e-12
+    # Planned regulation loop: detector release, closed-loop target, amplitude at xi
+    variable detector_tau 15e-6
+    variable target_tau 65e-6
+    variable amplitude 0.3
+    # Schematics that every deck of the flow reads
+    variable cells {cells/gm_core.spice cells/xo16m.spice build/spice/c_xi.spice build/spice/c_xo.spice}
+}
+source [file join $sizing::root tcl spec.tcl]
+source [file join $sizing::root tcl corners.tcl]
+source [file join $sizing::root tcl ngspice.tcl]
+source [file join $sizing::root tcl pierce.tcl]
+
+# Header for a deck: models and corner, the cells, the crystal and extra lines
+proc sizing::header {corner args} {
+    variable root
+    variable cells
+    set lines [corners::named $corner]
+    foreach cell $cells {
+        set path [file join $root $cell]
+        if {![file isfile $path]} {
+            error "sizing needs $cell; run make first"
+        }
+        lappend lines ".include $path"
+    }
+    set params {}
+    dict for {name value} [spec::crystal "" $corner] {
+        lappend params "$name=$value"
+    }
+    lappend lines ".param [join $params]" {*}$args
+    return $lines
+}
+
+# Run a deck of the flow at a corner and return its figures
+proc sizing::run {deck corner name args} {
+    variable root
+    set options [dict create -figures {} -lines {}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option $key, expected -figures or -lines"
+        }
+        dict set options $key $value
+    }
+    return [ngspice::run [file join $root $deck] -name $name \
+        -header [header $corner {*}[dict get $options -lines]] \
+        -figures [dict get $options -figures]]
+}
+
+# Admittances of gm_core and of its transconductor alone, boost on or off
+proc sizing::admittances {corner boost} {
+    set figures {vxi_v vxo_v i_ref_ua i_reg_ua i_boost_ua i_mg_ua}
+    foreach name {c11 c12 c21 c22 m11 m12 m21 m22} {
+        lappend figures ${name}_g ${name}_b
+    }
+    return [run sizing/admittance.sp $corner sizing_admittance_${corner}_$boost \
+        -figures $figures -lines [list ".param boost_on=$boost"]]
+}
+
+# Capacitance and conductance of both arrays at codes 0 and 15
+proc sizing::arrays {corner} {
+    set figures {}
+    foreach name {xi15 xo15 xi0 xo0} {
+        lappend figures c_${name}_pf g_${name}_us
+    }
+    return [run sizing/arrays.sp $corner sizing_arrays_$corner -figures $figures]
+}
+
+# Transconductor admittances in the solver's terms
+#
+# Y11 = jw (Cgs + Cgd), Y12 = -jw Cgd, Y21 = gm - jw Cgd and
+# Y22 = gds + jw (Cdb + Cgd) at 16 MHz.
+proc sizing::device {figures} {
+    variable frequency
+    set w [expr {2 * acos(-1) * $frequency}]
+    set cgd [expr {-[dict get $figures m12_b] / $w}]
+    return [dict create \
+        gm [dict get $figures m21_g] \
+        gds [dict get $figures m22_g] \
+        cgs [expr {[dict get $figures m11_b] / $w - $cgd}] \
+        cgd $cgd \
+        cdb [expr {[dict get $figures m22_b] / $w - $cgd}]]
+}
+
+# The rest of gm_core (bias, mirror outputs, R_F) as the circuit's extras
+#
+# What gm_core adds to its transconductor is split into a part between the
+# pins and a part from each pin to ground. A residual that comes out below
+# zero by rounding is reported and set to zero.
+proc sizing::extras {figures} {
+    variable frequency
+    set w [expr {2 * acos(-1) * $frequency}]
+    foreach port {11 12 22} {
+        set g($port) [expr {[dict get $figures c${port}_g] - [dict get $figures m${port}_g]}]
+        set b($port) [expr {[dict get $figures c${port}_b] - [dict get $figures m${port}_b]}]
+    }
+    set g_pins [expr {-$g(12)}]
+    set c_pins [expr {-$b(12) / $w}]
+    set extras [dict create \
+        g_pins $g_pins c_pins $c_pins \
+        g_xi [expr {$g(11) - $g_pins}] c_xi [expr {$b(11) / $w - $c_pins}] \
+        g_xo [expr {$g(22) - $g_pins}] c_xo [expr {$b(22) / $w - $c_pins}]]
+    set clipped {}
+    dict for {name value} $extras {
+        if {$value < 0} {
+            lappend clipped $name $value
+            dict set extras $name 0.0
+        }
+    }
+    dict set extras clipped $clipped
+    return $extras
+}
+
+# Circuit around the transconductor at one trim code
+proc sizing::circuit {extras arrays crystal code} {
+    variable pad
+    set c_xi [expr {[dict get $arrays c_xi${code}_pf] * 1e-12 + [dict get $extras c_xi]}]
+    set c_xo [expr {[dict get $arrays c_xo${code}_pf] * 1e-12 + [dict get $extras c_xo]}]
+    set g_xi [expr {[dict get $arrays g_xi${code}_us] * 1e-6 + [dict get $extras g_xi]}]
+    set g_xo [expr {[dict get $arrays g_xo${code}_us] * 1e-6 + [dict get $extras g_xo]}]
+    return [pierce::circuit c_xi $c_xi c_xo $c_xo c0 [dict get $crystal xtal_c0] c_pad $pad \
+        c_pins [dict get $extras c_pins] g_xi $g_xi g_xo $g_xo g_pins [dict get $extras g_pins]]
+}
+
+# Negative resistance and loop figures at one code
+proc sizing::solve {device circuit crystal} {
+    set port [pierce::yin $device $circuit]
+    set loop [pierce::ql $device $circuit $crystal]
+    return [dict merge $port [dict filter $loop key fosc sv_mag sv_deg ql q ratio]]
+}
+
+# Envelope model of the regulation loop at one corner
+#
+# The envelope grows as dA/dt = s (Rn / R1 - 1) A with s = R1 / (2 L1), the
+# crystal's envelope rate. Near regulation the pair takes G amperes of the
+# regulated branch per volt of detected amplitude, so the loop gain is
+# K = s A0 (dRn/dI) G / R1, and with the detector's pole the closed loop is
+# tau_d p^2 + p + K = 0. G is set at tt for the target time constant, and
+# follows the tail current over the temperature's thermal voltage elsewhere.
+proc sizing::envelope {slope crystal gain} {
+    variable amplitude
+    variable detector_tau
+    set r1 [dict get $crystal xtal_r1]
+    set rate [expr {$r1 / (2 * [dict get $crystal xtal_l1])}]
+    set k [expr {$rate * $amplitude * $slope * $gain / $r1}]
+    set discriminant [expr {1 - 4 * $k * $detector_tau}]
+    if {$discriminant >= 0} {
+        set slow [expr {(1 - sqrt($discriminant)) / (2 * $detector_tau)}]
+        set zeta [expr {1 / (2 * sqrt($k * $detector_tau))}]
+    } else {
+        set slow [expr {1 / (2 * $detector_tau)}]
+        set zeta [expr {1 / (2 * sqrt($k * $detector_tau))}]
+    }
+    return [dict create k $k tau [expr {1 / $slow}] zeta $zeta rate $rate]
+}
+
+# Loop gain K that gives a closed-loop time constant tau with pole tau_d
+proc sizing::gain_for {tau} {
+    variable detector_tau
+    return [expr {1 / $tau - $detector_tau / ($tau * $tau)}]
+}
+
+# Slope of rneg against the transconductor current at a bias point
+proc sizing::slope {device circuit current_slope} {
+    set gm [dict get $device gm]
+    set up [pierce::yin [dict replace $device gm [expr {$gm * 1.01}]] $circuit]
+    set down [pierce::yin [dict replace $device gm [expr {$gm * 0.99}]] $circuit]
+    set per_gm [expr {([dict get $up rneg] - [dict get $down rneg]) / (0.02 * $gm)}]
+    return [expr {$per_gm * $current_slope}]
+}

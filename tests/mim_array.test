@@ -1,0 +1,300 @@
+# MIM array tests
+
+package require tcltest 2
+namespace import -force tcltest::*
+
+namespace eval mim_array_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell_script [file join $root cells mim_array_test.tcl]
+    variable runs [dict create]
+}
+source [file join $mim_array_test::root prims mim_array.tcl]
+
+# Keep the device lines of a netlist
+proc mim_array_test::devices {netlist} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[string match X* $line]} { lappend lines $line }
+    }
+    return $lines
+}
+
+# Count device lines by model
+proc mim_array_test::models {netlist} {
+    set counts [dict create]
+    foreach line [devices $netlist] {
+        set model [lsearch -inline -glob $line sky130_fd_pr__*]
+        dict incr counts $model
+    }
+    return [lsort -stride 2 $counts]
+}
+
+# Collect the MIM lines as {plus minus w l}, sorted
+proc mim_array_test::capacitors {netlist} {
+    set found {}
+    foreach line [devices $netlist] {
+        if {[lsearch $line sky130_fd_pr__cap_mim_m3_1] < 0} continue
+        set w [string range [lsearch -inline -glob $line w=*] 2 end]
+        set l [string range [lsearch -inline -glob $line l=*] 2 end]
+        lappend found [list [lindex $line 1] [lindex $line 2] [expr {double($w)}] [expr {double($l)}]]
+    }
+    return [lsort $found]
+}
+
+# Sum the switch width on each drain net, with the gate of each
+proc mim_array_test::switches {netlist} {
+    set found [dict create]
+    foreach line [devices $netlist] {
+        if {[lsearch $line sky130_fd_pr__nfet_01v8] < 0} continue
+        lassign $line name drain gate source bulk
+        set w [string range [lsearch -inline -glob $line w=*] 2 end]
+        set l [string range [lsearch -inline -glob $line l=*] 2 end]
+        if {![dict exists $found $drain]} {
+            dict set found $drain [dict create gate $gate source $source l $l fingers 0 w 0]
+        }
+        dict set found $drain fingers [expr {[dict get $found $drain fingers] + 1}]
+        dict set found $drain w [expr {[dict get $found $drain w] + $w}]
+    }
+    return $found
+}
+
+# Walk each resistor chain from a start net to its far end
+proc mim_array_test::chain {netlist from} {
+    set left [lsearch -all -inline -glob [devices $netlist] *res_xhigh*]
+    set path [list $from]
+    while {[set next [lsearch -index 1 $left [lindex $path end]]] >= 0} {
+        lappend path [lindex $left $next 2]
+        set left [lreplace $left $next $next]
+    }
+    return $path
+}
+
+# Run Magic on the test instance once and keep its DRC count and netlist
+#
+# The run fails on an error inside Magic and on a missing count or netlist,
+# so a broken run never reads as a clean one.
+proc mim_array_test::layout {cell} {
+    variable root
+    variable runs
+    if {[dict exists $runs $cell]} {
+        return [dict get $runs $cell]
+    }
+    set folder [file join $root build tests layout $cell]
+    file delete -force $folder
+    file mkdir $folder
+    set draw_script [file join $folder draw.tcl]
+    set channel [open $draw_script w]
+    puts $channel [string map [list @FOLDER@ $folder @CELL@ $cell @SCRIPT@ [file join $root cells $cell.tcl]] {
+        set failed [catch {
+            cd {@FOLDER@}
+            snap internal
+            cellname rename (UNNAMED) @CELL@
+            load @CELL@
+            source {@SCRIPT@}
+            select top cell
+            gds write @CELL@.gds
+        } message]
+        if {$failed} { puts "layout run failed: $message" }
+        quit -noprompt
+    }]
+    close $channel
+    set check_script [file join $folder check.tcl]
+    set channel [open $check_script w]
+    puts $channel [string map [list @FOLDER@ $folder @CELL@ $cell] {
+        set failed [catch {
+            cd {@FOLDER@}
+            gds read @CELL@.gds
+            load @CELL@
+            select top cell
+            # Extract before the full DRC, which stops Magic from seeing the poly resistors
+            extract all
+            ext2spice lvs
+            ext2spice
+            drc style drc(full)
+            drc check
+            drc catchup
+            puts "drc total = [drc list count total]"
+        } message]
+        if {$failed} { puts "layout run failed: $message" }
+        quit -noprompt
+    }]
+    close $channel
+
+    puts "running Magic on $cell in $folder"
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set log [exec magic -dnull -noconsole -rcfile $magicrc $draw_script < /dev/null 2>@1]
+    append log \n [exec magic -dnull -noconsole -rcfile $magicrc $check_script < /dev/null 2>@1]
+    set channel [open [file join $folder magic.log] w]
+    puts $channel $log
+    close $channel
+    if {[regexp -line {^layout run failed: .*$} $log failure]} {
+        error $failure
+    }
+    if {![regexp -line {^drc total = (\d+)$} $log -> count]} {
+        error "Magic printed no DRC count for $cell (log in $folder)"
+    }
+    set netlist [file join $folder $cell.spice]
+    if {![file exists $netlist]} {
+        error "Magic wrote no netlist for $cell (log in $folder)"
+    }
+    set channel [open $netlist]
+    set spice [read $channel]
+    close $channel
+    if {![string match "*.subckt $cell*" $spice]} {
+        error "the netlist of $cell holds no subcircuit $cell"
+    }
+    set result [dict create drc $count spice $spice]
+    puts "Magic on $cell: $count DRC errors, [llength [devices $spice]] devices extracted"
+    dict set runs $cell $result
+    return $result
+}
+
+# Emit the test instance as make does
+proc mim_array_test::emitted {} {
+    variable cell_script
+    return [exec [info nameofexecutable] $cell_script]
+}
+
+# Define a small array for the emitter tests
+set mim_array_test::small {
+    unit_w 12.5 unit_l 8 units 5 columns 3
+    bits {0.1 0.2 0.4} switch_w 3 switch_l 0.35
+    holder_segments 3 holder_length 7
+    top xo trim t vss gnd
+}
+
+
+# Missing and garbled parameters
+
+test mim_array-1.1 {a negative unit size is rejected} -body {
+    mim_array::check {unit_w -10}
+} -returnCodes error -match glob -result {mim_array: unit_w is -10, below its least value *}
+
+test mim_array-1.2 {zero fixed units are rejected} -body {
+    mim_array::check {units 0}
+} -returnCodes error -match glob -result {mim_array: units is 0, below its least value 1}
+
+test mim_array-1.3 {an unknown parameter is rejected} -body {
+    mim_array::check {unit_width 10}
+} -returnCodes error -match glob -result {mim_array: unknown parameter "unit_width"*}
+
+test mim_array-1.4 {a bit list that is not numbers is rejected} -body {
+    lmap bits {{0.2 big 0.8} {0x10} {NaN}} {
+        catch {mim_array::check [list bits $bits]} message
+        set message
+    }
+} -match glob -result {{mim_array: bit capacitance (pF) must be a number, not "big"} {* not "0x10"} {* not "NaN"}}
+
+test mim_array-1.5 {a switch width below two fingers of 0.42 um is rejected} -body {
+    mim_array::check {switch_w 0.8}
+} -returnCodes error -match glob -result {mim_array: switch_w is 0.8, below its least value 0.84}
+
+test mim_array-1.6 {the least switch width is accepted} -body {
+    dict get [mim_array::check {switch_w 0.84}] switch_w
+} -result 0.84
+
+test mim_array-1.7 {an empty bit list is rejected} -body {
+    mim_array::check {bits {}}
+} -returnCodes error -match glob -result {mim_array: bits must list one to eight *}
+
+test mim_array-1.8 {a bit larger than one 30 um MIM is rejected} -body {
+    mim_array::check {bits {0.2 1.9}}
+} -returnCodes error -match glob -result {mim_array: bit capacitance (pF) is 1.9, above its greatest value *}
+
+test mim_array-1.9 {a unit over 30 um is rejected} -body {
+    mim_array::check {unit_l 30.5}
+} -returnCodes error -match glob -result {mim_array: unit_l is 30.5, above its greatest value 30}
+
+test mim_array-1.10 {a port named like an inner net is rejected} -body {
+    lmap top {bottom2 RH1_3 vss} {
+        catch {mim_array::check [list top $top]} message
+        set message
+    }
+} -match glob -result {{*clashes with the inner nets*} {*clashes with the inner nets*} {*must differ*}}
+
+test mim_array-1.11 {a switch length below 0.3 um is rejected} -body {
+    mim_array::check {switch_l 0.15}
+} -returnCodes error -match glob -result {mim_array: switch_l is 0.15, below its least value 0.3}
+
+
+# Emitted devices
+
+test mim_array-2.1 {ports are the top plate, the trims in order, then vss} -body {
+    lindex [split [mim_array::emit m $mim_array_test::small] \n] 0
+} -result {.subckt m xo t0 t1 t2 gnd}
+
+test mim_array-2.2 {fixed units: as many as asked, top to vss, of the unit size} -body {
+    set fixed [lsearch -all -inline -index 1 [mim_array_test::capacitors [mim_array::emit m $mim_array_test::small]] gnd]
+    list [llength $fixed] [lsort -unique $fixed]
+} -result {5 {{xo gnd 12.5 8.0}}}
+
+test mim_array-2.3 {one MIM a bit, a square of the bit's typical capacitance within 0.5%} -body {
+    set bits [lsearch -all -inline -not -index 1 [mim_array_test::capacitors [mim_array::emit m $mim_array_test::small]] gnd]
+    lmap bit $bits wanted {0.1 0.2 0.4} {
+        lassign $bit top bottom w l
+        set error [expr {[mim_array::capacitance $w $l] / $wanted - 1}]
+        list $top $bottom [expr {$w == $l}] [expr {abs($error) < 0.005}]
+    }
+} -result {{xo bottom0 1 1} {xo bottom1 1 1} {xo bottom2 1 1}}
+
+test mim_array-2.4 {bit sides follow the kit's typical MIM for the default bank} -body {
+    lmap bit {0.2 0.4 0.8 1.6} { mim_array::side $bit }
+} -result {9.85 13.99 19.85 28.13}
+
+test mim_array-2.5 {one switch a bit: gate on its trim, width scaled with the bit} -body {
+    set switches [mim_array_test::switches [mim_array::emit m $mim_array_test::small]]
+    lmap bottom {bottom0 bottom1 bottom2} {
+        dict with switches $bottom {}
+        list $bottom $gate $source $fingers [format %.2f $w] $l
+    }
+} -result {{bottom0 t0 gnd 2 3.00 0.35} {bottom1 t1 gnd 4 6.00 0.35} {bottom2 t2 gnd 8 12.00 0.35}}
+
+test mim_array-2.6 {unequal bits in both orders get the same switch for the same bit} -body {
+    lmap bits {{0.1 0.4} {0.4 0.1}} {
+        set switches [mim_array_test::switches [mim_array::emit m [list bits $bits switch_w 2]]]
+        lmap bottom {bottom0 bottom1} { format %.1f [dict get $switches $bottom w] }
+    }
+} -result {{2.0 8.0} {8.0 2.0}}
+
+test mim_array-2.7 {one holder a bit: its segments run from the bottom plate to vss} -body {
+    set netlist [mim_array::emit m $mim_array_test::small]
+    lmap bottom {bottom0 bottom1 bottom2} {
+        set path [mim_array_test::chain $netlist $bottom]
+        list [lindex $path end] [expr {[llength $path] - 1}]
+    }
+} -result {{gnd 3} {gnd 3} {gnd 3}}
+
+test mim_array-2.8 {device count per model follows the parameters} -body {
+    mim_array_test::models [mim_array::emit m $mim_array_test::small]
+} -result {sky130_fd_pr__cap_mim_m3_1 8 sky130_fd_pr__nfet_01v8 14 sky130_fd_pr__res_xhigh_po_0p35 9}
+
+test mim_array-2.9 {extent of the array does not depend on labels} -body {
+    expr {[mim_array::extent {labels 0}] eq [mim_array::extent {labels 1}]}
+} -result 1
+
+
+# Layout in Magic
+
+test mim_array-3.1 {test instance passes DRC} -body {
+    dict get [mim_array_test::layout mim_array_test] drc
+} -result 0
+
+test mim_array-3.2 {extracted devices per model equal the emitted ones} -body {
+    set extracted [mim_array_test::models [dict get [mim_array_test::layout mim_array_test] spice]]
+    set emitted [mim_array_test::models [mim_array_test::emitted]]
+    if {$extracted ne $emitted} {
+        error "extracted $extracted, emitted $emitted"
+    }
+    set extracted
+} -result {sky130_fd_pr__cap_mim_m3_1 5 sky130_fd_pr__nfet_01v8 6 sky130_fd_pr__res_xhigh_po_0p35 8}
+
+test mim_array-3.3 {extracted MIM sizes equal the emitted ones} -body {
+    set size {apply {{netlist} {
+        lsort [lmap capacitor [mim_array_test::capacitors $netlist] { lrange $capacitor 2 3 }]
+    }}}
+    set extracted [{*}$size [dict get [mim_array_test::layout mim_array_test] spice]]
+    set emitted [{*}$size [mim_array_test::emitted]]
+    expr {$extracted eq $emitted ? "equal" : "extracted $extracted, emitted $emitted"}
+} -result equal
+
+cleanupTests

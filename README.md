@@ -20,6 +20,7 @@ make test    # runs the unit tests, then signs off and prints the open items
 | Magic 8.3 | layout generators, DRC and extraction |
 | Netgen 1.5 | LVS |
 | KLayout 0.30 | the kit's DRC deck |
+| Python with the klayout module (`$PYTHON_EXE`) | the guard-ring check, checks/guard_ring.py |
 | ngspice 45 | benches and sizing runs |
 | tclsh 8.6 with tcllib | generators, netlist emitters, sizing and tests |
 | signoff | the project's sign-off command (DRC, LVS, extraction, specification, faults) |
@@ -31,10 +32,14 @@ make test    # runs the unit tests, then signs off and prints the open items
 
 | path | contents |
 |---|---|
-| prims/ | layout primitives: guard ring, interdigitated mirror, folded resistor, block assembly |
+| prims/ | layout primitives: guard ring, interdigitated mirror, common-centroid pair, MIM array, folded resistor, block assembly |
 | cells/ | cell scripts (layout in Magic, netlist in tclsh) and hand-written schematics |
+| tcl/ | complex arithmetic, specification reader, ngspice runner, corner headers and the Pierce solver |
+| sizing/ | the sizing run, which writes reports/sizing.md |
+| benches/ | ngspice benches that sign-off runs |
+| checks/ | the project's own layout checks (guard rings) |
 | signoff/ | the locked specification, the sign-off configuration and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`), test inputs and planted faults |
-| doc/ | design notes and the CI time table |
+| reports/, doc/ | generated reports, design notes, the design-review table and the CI time table |
 
 The specification is signoff/xo16m.limits.toml, a locked copy that is never edited here.
