@@ -2,11 +2,11 @@
 
 package require tcltest 2
 namespace import -force tcltest::*
+source [file join [file dirname [file normalize [info script]]] magic_run.tcl]
 
 namespace eval mim_array_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell_script [file join $root cells mim_array_test.tcl]
-    variable runs [dict create]
 }
 source [file join $mim_array_test::root prims mim_array.tcl]
 
@@ -69,84 +69,10 @@ proc mim_array_test::chain {netlist from} {
     return $path
 }
 
-# Run Magic on the test instance once and keep its DRC count and netlist
-#
-# The run fails on an error inside Magic and on a missing count or netlist,
-# so a broken run never reads as a clean one.
+# Draw a cell script in Magic through the shared runner
 proc mim_array_test::layout {cell} {
     variable root
-    variable runs
-    if {[dict exists $runs $cell]} {
-        return [dict get $runs $cell]
-    }
-    set folder [file join $root build tests layout $cell]
-    file delete -force $folder
-    file mkdir $folder
-    set draw_script [file join $folder draw.tcl]
-    set channel [open $draw_script w]
-    puts $channel [string map [list @FOLDER@ $folder @CELL@ $cell @SCRIPT@ [file join $root cells $cell.tcl]] {
-        set failed [catch {
-            cd {@FOLDER@}
-            snap internal
-            cellname rename (UNNAMED) @CELL@
-            load @CELL@
-            source {@SCRIPT@}
-            select top cell
-            gds write @CELL@.gds
-        } message]
-        if {$failed} { puts "layout run failed: $message" }
-        quit -noprompt
-    }]
-    close $channel
-    set check_script [file join $folder check.tcl]
-    set channel [open $check_script w]
-    puts $channel [string map [list @FOLDER@ $folder @CELL@ $cell] {
-        set failed [catch {
-            cd {@FOLDER@}
-            gds read @CELL@.gds
-            load @CELL@
-            select top cell
-            # Extract before the full DRC, which stops Magic from seeing the poly resistors
-            extract all
-            ext2spice lvs
-            ext2spice
-            drc style drc(full)
-            drc check
-            drc catchup
-            puts "drc total = [drc list count total]"
-        } message]
-        if {$failed} { puts "layout run failed: $message" }
-        quit -noprompt
-    }]
-    close $channel
-
-    puts "running Magic on $cell in $folder"
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set log [exec magic -dnull -noconsole -rcfile $magicrc $draw_script < /dev/null 2>@1]
-    append log \n [exec magic -dnull -noconsole -rcfile $magicrc $check_script < /dev/null 2>@1]
-    set channel [open [file join $folder magic.log] w]
-    puts $channel $log
-    close $channel
-    if {[regexp -line {^layout run failed: .*$} $log failure]} {
-        error $failure
-    }
-    if {![regexp -line {^drc total = (\d+)$} $log -> count]} {
-        error "Magic printed no DRC count for $cell (log in $folder)"
-    }
-    set netlist [file join $folder $cell.spice]
-    if {![file exists $netlist]} {
-        error "Magic wrote no netlist for $cell (log in $folder)"
-    }
-    set channel [open $netlist]
-    set spice [read $channel]
-    close $channel
-    if {![string match "*.subckt $cell*" $spice]} {
-        error "the netlist of $cell holds no subcircuit $cell"
-    }
-    set result [dict create drc $count spice $spice]
-    puts "Magic on $cell: $count DRC errors, [llength [devices $spice]] devices extracted"
-    dict set runs $cell $result
-    return $result
+    return [magic_run::layout $cell "source {[file join $root cells $cell.tcl]}"]
 }
 
 # Emit the test instance as make does
