@@ -181,6 +181,26 @@ XMPB_57 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 XMPB_58 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 XMPB_59 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 XMPB_60 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_61 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_62 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_63 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_64 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_65 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_66 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_67 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_68 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_69 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_70 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_71 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_72 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_73 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_74 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_75 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_76 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_77 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_78 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_79 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMPB_80 nb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 XMPD_2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
 * Boost switch MSW
@@ -201,6 +221,12 @@ XMSW_13 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSW_14 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSW_15 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSW_16 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_17 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_18 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_19 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_20 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_21 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSW_22 xo boost_n nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSW_D2 nb nb nb vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5
 
 * Transconductor MG

@@ -10,13 +10,13 @@ set psmall {type pfet w 0.84 l 0.5 fingers 2}
 set switch {type pfet w 5 l 0.5 fingers 2}
 set gm_row {type nfet w 5 l 0.3 fingers 2}
 set gm_units 24
-set switch_units 8
+set switch_units 11
 set r_b {segments 1 length 5}
 set r_s {segments 10 length 13.5}
 set r_f {segments 18 length 15}
 
 # Mirror: outputs interdigitated, the reference pair P Q in the centre
-set outputs [assemble::interdigitate {R 16 B 30}]
+set outputs [assemble::interdigitate {R 16 B 40}]
 set mirror_pattern [linsert $outputs [expr {[llength $outputs] / 2}] P Q]
 
 # MN2's 16 units in two rows of 8, each with its own dummies

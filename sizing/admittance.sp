@@ -35,7 +35,7 @@ while k le 32
 end
 let i_boost = 0
 let k = 1
-while k le 60
+while k le 80
   let i_boost = i_boost + abs(@m.xcore.xmpb_{$&k}.msky130_fd_pr__pfet_01v8[id])
   let k = k + 1
 end

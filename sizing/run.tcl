@@ -111,7 +111,7 @@ foreach corner [dict keys $results] {
         set worst [list $corner $value]
     }
 }
-lappend out "" [format "The least negative resistance at code 15 is %.0f ohm at %s, against the specification's %s ohm." \
+lappend out "" [format "The least negative resistance at code 15 is %.0f ohm at %s, against the specification's %s ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here; doc/gm_core.md gives the margin with R_B 17%% high at ss, -40 C." \
     [lindex $worst 1] [lindex $worst 0] [spec::limit rneg min]] ""
 
 lappend out "## Regulated branch alone" ""
@@ -141,7 +141,7 @@ dict for {corner split} $splits {
 }
 
 lappend out "" "## Envelope model of the regulation loop" ""
-lappend out [format "The crystal's envelope rate is R1/(2 L1) = %.0f per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI), takes a detected amplitude of %.0f mV at xi and a detector pole of %.0f us, and sets the pair's gain G at tt for a closed-loop time constant of %.0f us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does." \
+lappend out [format "The crystal's envelope rate is R1/(2 L1) = %.0f per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI, with dgm/dI taken as the secant between the boost-off and boost-on points), takes a detected amplitude of %.0f mV at xi and a detector pole of %.0f us, and sets the pair's gain G at tt for a closed-loop time constant of %.0f us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does." \
     $rate [expr {1e3 * $sizing::amplitude}] [expr {1e6 * $sizing::detector_tau}] [expr {1e6 * $sizing::target_tau}]] ""
 lappend out "| corner | dRn/dI (ohm/uA) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |"
 lappend out "|---|---|---|---|---|---|"

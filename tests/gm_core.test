@@ -10,8 +10,8 @@ namespace eval gm_core_test {
 
     # Hand calculation with the boost on, from the design note
     variable hand {
-        tt      {i_ref_on_ua 10.4 gm_on_ms 8.96}
-        ss_cold {i_ref_on_ua 6.13 gm_on_ms 6.57}
+        tt      {i_ref_on_ua 10.4 gm_on_ms 10.5}
+        ss_cold {i_ref_on_ua 6.13 gm_on_ms 7.8}
     }
 }
 source [file join $gm_core_test::root tcl corners.tcl]

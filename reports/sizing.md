@@ -10,15 +10,15 @@ The transconductor's admittances come from a replica of its 48 fingers biased at
 
 | corner | I_ref (uA) | I_reg (uA) | I_boost (uA) | I_MG (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.75 | 145.9 | 255.6 | 401.5 | 7.713 | 114.2 | 407 | 57.5 | 38 |
-| tt_cold | 6.17 | 102.0 | 176.1 | 278.1 | 6.520 | 93.1 | 414 | 57.4 | 38 |
-| tt_hot | 13.42 | 228.6 | 405.1 | 633.7 | 9.248 | 150.7 | 406 | 57.6 | 39 |
-| ss_cold | 4.95 | 81.9 | 141.1 | 223.0 | 5.335 | 73.2 | 407 | 55.5 | 43 |
-| ss_hot | 10.77 | 184.4 | 326.6 | 511.0 | 7.669 | 119.1 | 399 | 55.6 | 44 |
-| ff_cold | 8.03 | 132.6 | 228.9 | 361.5 | 8.233 | 122.6 | 421 | 59.5 | 32 |
-| ff_hot | 17.60 | 299.8 | 530.9 | 830.6 | 11.618 | 199.5 | 413 | 59.6 | 33 |
+| tt | 8.75 | 145.8 | 340.9 | 486.7 | 9.060 | 134.1 | 411 | 57.5 | 38 |
+| tt_cold | 6.17 | 101.9 | 234.9 | 336.8 | 7.686 | 109.5 | 417 | 57.4 | 38 |
+| tt_hot | 13.42 | 228.3 | 540.4 | 768.7 | 10.814 | 176.9 | 409 | 57.6 | 39 |
+| ss_cold | 4.95 | 81.8 | 188.2 | 270.0 | 6.305 | 86.2 | 411 | 55.4 | 43 |
+| ss_hot | 10.77 | 184.2 | 435.7 | 619.9 | 9.003 | 140.0 | 403 | 55.6 | 44 |
+| ff_cold | 8.03 | 132.5 | 305.3 | 437.8 | 9.668 | 143.8 | 425 | 59.4 | 32 |
+| ff_hot | 17.60 | 299.4 | 708.1 | 1007.6 | 13.504 | 233.7 | 417 | 59.6 | 33 |
 
-The largest start-up current is at ff_hot: 300 uA from the regulated branch and 531 uA from the boost, 831 uA into the transconductor.
+The largest start-up current is at ff_hot: 299 uA from the regulated branch and 708 uA from the boost, 1008 uA into the transconductor.
 
 ## Negative resistance and loaded Q
 
@@ -26,22 +26,22 @@ The load capacitors are the emitted arrays at each corner's MIM model. rneg is -
 
 | corner | code | C_XI (pF) | C_XO (pF) | rneg (ohm) | fosc (ppm from 16 MHz) | |Sv| | Q_L / Q | 1 - Q_L/Q |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 15.50 | 15.50 | 1316 | -3.5 | 9.02 | 0.776 | 22.4% |
-| tt | 0 | 12.60 | 12.60 | 1476 | +20.2 | 11.19 | 0.714 | 28.6% |
-| tt_cold | 15 | 15.50 | 15.50 | 1191 | -3.8 | 7.92 | 0.806 | 19.4% |
-| tt_cold | 0 | 12.59 | 12.59 | 1390 | +19.9 | 9.92 | 0.748 | 25.2% |
-| tt_hot | 15 | 15.50 | 15.50 | 1423 | -2.9 | 10.16 | 0.730 | 27.0% |
-| tt_hot | 0 | 12.59 | 12.59 | 1518 | +20.9 | 12.42 | 0.662 | 33.8% |
-| ss_cold | 15 | 17.41 | 17.41 | 903 | -16.3 | 5.82 | 0.860 | 14.0% |
-| ss_cold | 0 | 14.13 | 14.13 | 1137 | +6.2 | 7.50 | 0.813 | 18.7% |
-| ss_hot | 15 | 17.41 | 17.41 | 1178 | -15.7 | 7.77 | 0.801 | 19.9% |
-| ss_hot | 0 | 14.12 | 14.12 | 1393 | +7.0 | 9.85 | 0.744 | 25.6% |
-| ff_cold | 15 | 13.69 | 13.69 | 1462 | +10.4 | 10.84 | 0.730 | 27.0% |
-| ff_cold | 0 | 11.14 | 11.14 | 1517 | +35.4 | 13.07 | 0.661 | 33.9% |
-| ff_hot | 15 | 13.69 | 13.69 | 1534 | +11.6 | 13.27 | 0.636 | 36.4% |
-| ff_hot | 0 | 11.15 | 11.15 | 1436 | +36.7 | 15.56 | 0.561 | 43.9% |
+| tt | 15 | 15.50 | 15.50 | 1430 | -3.2 | 10.29 | 0.754 | 24.6% |
+| tt | 0 | 12.60 | 12.60 | 1538 | +20.6 | 12.66 | 0.688 | 31.2% |
+| tt_cold | 15 | 15.50 | 15.50 | 1321 | -3.5 | 9.11 | 0.786 | 21.4% |
+| tt_cold | 0 | 12.59 | 12.59 | 1485 | +20.2 | 11.33 | 0.725 | 27.5% |
+| tt_hot | 15 | 15.50 | 15.50 | 1505 | -2.5 | 11.44 | 0.703 | 29.7% |
+| tt_hot | 0 | 12.59 | 12.59 | 1533 | +21.4 | 13.87 | 0.632 | 36.8% |
+| ss_cold | 15 | 17.41 | 17.41 | 1034 | -16.1 | 6.75 | 0.845 | 15.5% |
+| ss_cold | 0 | 14.13 | 14.13 | 1271 | +6.4 | 8.67 | 0.795 | 20.5% |
+| ss_hot | 15 | 17.41 | 17.41 | 1303 | -15.4 | 8.88 | 0.779 | 22.1% |
+| ss_hot | 0 | 14.12 | 14.12 | 1486 | +7.3 | 11.16 | 0.718 | 28.2% |
+| ff_cold | 15 | 13.69 | 13.69 | 1537 | +10.8 | 12.28 | 0.705 | 29.5% |
+| ff_cold | 0 | 11.14 | 11.14 | 1521 | +35.9 | 14.70 | 0.633 | 36.7% |
+| ff_hot | 15 | 13.69 | 13.69 | 1525 | +12.3 | 14.64 | 0.603 | 39.7% |
+| ff_hot | 0 | 11.15 | 11.15 | 1368 | +37.4 | 16.99 | 0.527 | 47.3% |
 
-The least negative resistance at code 15 is 903 ohm at ss_cold, against the specification's 750 ohm.
+The least negative resistance at code 15 is 1034 ohm at ss_cold, against the specification's 750 ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here; doc/gm_core.md gives the margin with R_B 17% high at ss, -40 C.
 
 ## Regulated branch alone
 
@@ -49,13 +49,13 @@ With the boost off, the regulated branch alone gives this negative resistance at
 
 | corner | I_MG (uA) | rneg (ohm) |
 |---|---|---|
-| tt | 146.6 | 661 |
+| tt | 146.6 | 662 |
 | tt_cold | 102.5 | 568 |
-| tt_hot | 229.8 | 779 |
-| ss_cold | 82.2 | 395 |
+| tt_hot | 229.8 | 780 |
+| ss_cold | 82.3 | 395 |
 | ss_hot | 185.4 | 556 |
-| ff_cold | 133.2 | 829 |
-| ff_hot | 301.3 | 1091 |
+| ff_cold | 133.2 | 831 |
+| ff_hot | 301.3 | 1094 |
 
 ## Split of C_XI against C_XO
 
@@ -63,21 +63,21 @@ The sweep holds CL at 8.0 pF (the two sides in series with their pads and device
 
 | corner | best C_XI (pF) | C_XO (pF) | rneg (ohm) | -G_in (uS) | rneg at the equal split (ohm) |
 |---|---|---|---|---|---|
-| ss_cold | 13.75 | 15.65 | 1108 | 334.1 | 1104 |
-| tt | 13.00 | 16.66 | 1386 | 268.3 | 1375 |
+| ss_cold | 13.50 | 15.96 | 1245 | 306.3 | 1239 |
+| tt | 12.50 | 17.47 | 1493 | 240.4 | 1476 |
 
 ## Envelope model of the regulation loop
 
-The crystal's envelope rate is R1/(2 L1) = 2273 per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI), takes a detected amplitude of 300 mV at xi and a detector pole of 15 us, and sets the pair's gain G at tt for a closed-loop time constant of 65 us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does.
+The crystal's envelope rate is R1/(2 L1) = 2273 per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI, with dgm/dI taken as the secant between the boost-off and boost-on points), takes a detected amplitude of 300 mV at xi and a detector pole of 15 us, and sets the pair's gain G at tt for a closed-loop time constant of 65 us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does.
 
 | corner | dRn/dI (ohm/uA) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |
 |---|---|---|---|---|---|
-| tt | 3.58 | 728.1 | 11834 | 65 | 1.19 |
-| tt_cold | 4.55 | 661.3 | 13667 | 52 | 1.10 |
-| tt_hot | 2.53 | 841.8 | 9682 | 85 | 1.31 |
-| ss_cold | 4.12 | 530.1 | 9932 | 82 | 1.30 |
-| ss_hot | 2.44 | 675.2 | 7500 | 116 | 1.49 |
-| ff_cold | 4.61 | 859.5 | 18026 | 30 | 0.96 |
-| ff_hot | 2.20 | 1103.8 | 11053 | 71 | 1.23 |
+| tt | 3.47 | 749.6 | 11834 | 65 | 1.19 |
+| tt_cold | 4.44 | 680.8 | 13743 | 52 | 1.10 |
+| tt_hot | 2.44 | 866.8 | 9629 | 86 | 1.32 |
+| ss_cold | 4.03 | 545.8 | 10011 | 82 | 1.29 |
+| ss_hot | 2.37 | 695.2 | 7483 | 116 | 1.49 |
+| ff_cold | 4.49 | 884.9 | 18068 | 30 | 0.96 |
+| ff_hot | 2.12 | 1136.5 | 10938 | 73 | 1.23 |
 
 These residuals of gm_core over its transconductor came out below zero and were set to zero: c_pins at tt, boost on (-1.52 fF or uS); c_pins at tt, boost off (-1.52 fF or uS); c_pins at tt_cold, boost on (-1.52 fF or uS); c_pins at tt_cold, boost off (-1.52 fF or uS); c_pins at tt_hot, boost on (-1.52 fF or uS); c_pins at tt_hot, boost off (-1.52 fF or uS); c_pins at ss_cold, boost on (-1.74 fF or uS); c_pins at ss_cold, boost off (-1.74 fF or uS); c_pins at ss_hot, boost on (-1.74 fF or uS); c_pins at ss_hot, boost off (-1.74 fF or uS); c_pins at ff_cold, boost on (-1.26 fF or uS); c_pins at ff_cold, boost off (-1.26 fF or uS); c_pins at ff_hot, boost on (-1.26 fF or uS); c_pins at ff_hot, boost off (-1.26 fF or uS).
