@@ -9,12 +9,13 @@ namespace eval sizing_test {
 }
 
 # Compare two figures of one kind and say how far apart they are
-proc sizing_test::near {what solver bench} {
+proc sizing_test::near {what solver bench {names {solver bench}}} {
     variable tolerance
     set error [expr {$solver / $bench - 1.0}]
-    puts [format "  %s: solver %.5g, bench %.5g (%+.2f%%)" $what $solver $bench [expr {100 * $error}]]
+    lassign $names first second
+    puts [format "  %s: %s %.5g, %s %.5g (%+.2f%%)" $what $first $solver $second $bench [expr {100 * $error}]]
     if {$solver * $bench <= 0} {
-        return "$what has a different sign in the solver ($solver) and the bench ($bench)"
+        return "$what has a different sign in the two ($solver and $bench)"
     }
     if {abs($error) > $tolerance} {
         return "$what differs by more than [expr {round(100 * $tolerance)}]%"
@@ -66,3 +67,48 @@ test sizing-boost-tt {both benches see the boost at the rail} -body {
 } -result {1 1}
 
 cleanupTests
+
+# Array capacitance against the area of its MIM devices
+test sizing-arrays-tt {C_XI at code 15 and code 0 against 2 fF/um^2 times the MIM area} -body {
+    set arrays [sizing::arrays tt]
+    set all 0.0
+    set fixed 0.0
+    set netlist [exec [info nameofexecutable] [file join $sizing::root cells c_xi.tcl]]
+    foreach line [split $netlist \n] {
+        if {[regexp {^X(\S+) \S+ (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)} $line -> name bottom w l]} {
+            set area [expr {$w * $l}]
+            set all [expr {$all + $area}]
+            if {$bottom eq "vss"} { set fixed [expr {$fixed + $area}] }
+        }
+    }
+    set hand15 [expr {2e-3 * $all}]
+    set hand0 [expr {2e-3 * $fixed}]
+    list [sizing_test::near "C_XI code 15 (pF)" [dict get $arrays c_xi15_pf] $hand15 {simulated hand}] \
+        [expr {[dict get $arrays c_xi0_pf] > $hand0}] [expr {[dict get $arrays c_xi0_pf] < $hand15}]
+} -result {ok 1 1}
+
+# Envelope model against a step response of the same loop
+test sizing-envelope-step {closed-loop time constant against the tail of a time-domain step of the loop} -body {
+    set k [sizing::gain_for $sizing::target_tau]
+    set crystal [spec::crystal "" tt]
+    set r1 [dict get $crystal xtal_r1]
+    set rate [expr {$r1 / (2 * [dict get $crystal xtal_l1])}]
+    set gain [expr {$k * $r1 / ($rate * $sizing::amplitude * 1.0)}]
+    set model [sizing::envelope 1.0 $crystal $gain]
+
+    # tau_d y'' + y' + K y = 0 from y = 1; fit the tail once the fast pole has died
+    set step 1e-8
+    set y 1.0
+    set v 0.0
+    set samples {}
+    for {set n 1} {$n <= 30000} {incr n} {
+        set a [expr {-($v + $k * $y) / $sizing::detector_tau}]
+        set v [expr {$v + $a * $step}]
+        set y [expr {$y + $v * $step}]
+        if {$n == 20000 || $n == 30000} { lappend samples $y }
+    }
+    lassign $samples y1 y2
+    set fitted [expr {100e-6 / log($y1 / $y2)}]
+    puts [format "  K %.0f 1/s: model tau %.2f us, step response tail %.2f us" $k [expr {1e6 * [dict get $model tau]}] [expr {1e6 * $fitted}]]
+    expr {abs([dict get $model tau] - $sizing::target_tau) < 1e-9 && abs($fitted / [dict get $model tau] - 1) < 0.01}
+} -result 1
