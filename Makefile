@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-PRIMS := $(wildcard prims/*.tcl)
+PRIMS := $(wildcard prims/*.tcl) cells/load_array.tcl
 LAYOUTS := guard_ring_test mirror_test resistor_test pair_test mim_array_test gm_core c_xi c_xo
 EMITTED := guard_ring_test mirror_test resistor_test pair_test mim_array_test c_xi c_xo
 

@@ -1,19 +1,4 @@
 # C_XO load capacitor
 
-source [file join [file dirname [info script]] .. prims mim_array.tcl]
-
-# Size for CL = 8 pF with 12.5 pF fixed and 3.0 pF of trim at typical MIM
-set params {
-    unit_w 27.8 unit_l 27.8 units 8 columns 4
-    bits {0.2 0.4 0.8 1.6}
-    switch_w 12 switch_l 0.3
-    holder_segments 16 holder_length 10
-    top xo trim trim vss vss labels 1
-}
-
-# Draw the layout under Magic, print the netlist under tclsh
-if {[info commands magic::gencell] ne {}} {
-    mim_array::draw $params
-} else {
-    puts -nonewline [mim_array::emit c_xo $params]
-}
+source [file join [file dirname [info script]] load_array.tcl]
+load_array c_xo xo

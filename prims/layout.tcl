@@ -31,6 +31,20 @@ proc layout::pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# Label each net's first pin as a port, a ring on its lower left side
+proc layout::label_pins {pins ring_width} {
+    set done {}
+    foreach pin $pins {
+        lassign $pin net layer x0 y0 x1 y1
+        if {$net in $done} continue
+        lappend done $net
+        if {$layer eq "metal1"} {
+            set y1 [expr {$y0 + $ring_width}]
+        }
+        pin $net $layer $x0 $y0 [expr {min($x1, $x0 + 1.0)}] $y1
+    }
+}
+
 # Label a net without making it a port
 proc layout::net {name layer x0 y0 x1 y1} {
     box values [iu $x0] [iu $y0] [iu $x1] [iu $y1]

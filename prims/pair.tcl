@@ -411,19 +411,9 @@ proc pair::draw {parameters} {
         }
     }
 
-    # Label the ports of a stand-alone instance, once a net
+    # Port labels for a stand-alone instance
     if {$labels} {
-        set done {}
-        foreach pin $pins {
-            lassign $pin net layer x0 y0 x1 y1
-            if {$net in $done} continue
-            lappend done $net
-            if {$layer eq "metal1"} {
-                # The ring: label its lower left side
-                set y1 [expr {$y0 + $ring_width}]
-            }
-            layout::pin $net $layer $x0 $y0 [expr {min($x1, $x0 + 1.0)}] $y1
-        }
+        layout::label_pins $pins $ring_width
     }
     return [dict create box $span pins $pins]
 }
