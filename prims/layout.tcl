@@ -110,6 +110,18 @@ proc layout::whole {what value {min {}} {max {}}} {
     number $what $value $min $max
 }
 
+# Check the placement parameters that every primitive shares
+proc layout::placement {what p} {
+    whole "$what: ring" [dict get $p ring] 0 1
+    whole "$what: labels" [dict get $p labels] 0 1
+    number "$what: ring_width" [dict get $p ring_width] 0.41
+    set origin [dict get $p origin]
+    if {[llength $origin] != 2} {
+        error "$what: origin must be {x y}"
+    }
+    foreach value $origin { number "$what: origin" $value }
+}
+
 # Merge parameters over defaults and reject unknown names
 proc layout::params {what defaults given} {
     if {[llength $given] % 2} {

@@ -82,13 +82,7 @@ proc mim_array::check {parameters} {
             error "mim_array: net \"$net\" clashes with the inner nets bottomK and rhK_N"
         }
     }
-    layout::whole "mim_array: ring" $ring 0 1
-    layout::whole "mim_array: labels" $labels 0 1
-    layout::number "mim_array: ring_width" $ring_width 0.41
-    if {[llength $origin] != 2} {
-        error "mim_array: origin must be {x y}"
-    }
-    foreach value $origin { layout::number "mim_array: origin" $value }
+    layout::placement mim_array $p
     return $p
 }
 

@@ -33,22 +33,28 @@ proc mirror::defaults {} {
     }
 }
 
-# Reject a missing or impossible parameter
-proc mirror::check {parameters} {
+# Check the device parameters of a row of fingers
+proc mirror::devices {what p} {
     variable models
-    set p [layout::params mirror [defaults] $parameters]
     dict with p {}
     if {![dict exists $models $type]} {
-        error "mirror: unknown device \"$type\" (known: [dict keys $models])"
+        error "$what: unknown device \"$type\" (known: [dict keys $models])"
     }
-    layout::number "mirror: w" $w 0.42 100
+    layout::number "$what: w" $w 0.42 100
     # Shorter gates would need wider poly heads than the stripe allows
-    layout::number "mirror: l" $l 0.3 50
-    layout::whole "mirror: fingers" $fingers 2 64
+    layout::number "$what: l" $l 0.3 50
+    layout::whole "$what: fingers" $fingers 2 64
     if {$fingers % 2} {
-        error "mirror: fingers is $fingers; a unit needs an even number so that it ends on its source"
+        error "$what: fingers is $fingers; a unit needs an even number so that it ends on its source"
     }
-    layout::whole "mirror: dummies" $dummies 0 8
+    layout::whole "$what: dummies" $dummies 0 8
+}
+
+# Reject a missing or impossible parameter
+proc mirror::check {parameters} {
+    set p [layout::params mirror [defaults] $parameters]
+    dict with p {}
+    devices mirror $p
     if {[llength $pattern] == 0} {
         error "mirror: the pattern is empty"
     }
@@ -86,12 +92,7 @@ proc mirror::check {parameters} {
     if {$gate eq $source || $gate eq $bulk} {
         error "mirror: the gate net \"$gate\" is also the source or bulk"
     }
-    layout::whole "mirror: ring" $ring 0 1
-    layout::whole "mirror: labels" $labels 0 1
-    layout::number "mirror: ring_width" $ring_width 0.41
-    if {[llength $origin] != 2} {
-        error "mirror: origin must be {x y}"
-    }
+    layout::placement mirror $p
     return $p
 }
 

@@ -3,10 +3,6 @@
 source [file join [file dirname [info script]] mirror.tcl]
 
 namespace eval pair {
-    variable models {
-        nfet sky130_fd_pr__nfet_01v8
-        pfet sky130_fd_pr__pfet_01v8
-    }
     # Met2 tracks of each row, from the diffusion up
     variable tracks {{drains A} {drains B} {gates A} {gates B}}
     # Pitch of the met1 risers that join the rows, and the gap between rows
@@ -85,20 +81,9 @@ proc pair::check_pattern {pattern} {
 
 # Reject a missing or impossible parameter
 proc pair::check {parameters} {
-    variable models
     set p [layout::params pair [defaults] $parameters]
     dict with p {}
-    if {![dict exists $models $type]} {
-        error "pair: unknown device \"$type\" (known: [dict keys $models])"
-    }
-    layout::number "pair: w" $w 0.42 100
-    # Shorter gates would need wider poly heads than the stripe allows
-    layout::number "pair: l" $l 0.3 50
-    layout::whole "pair: fingers" $fingers 2 64
-    if {$fingers % 2} {
-        error "pair: fingers is $fingers; a unit needs an even number so that it ends on its source"
-    }
-    layout::whole "pair: dummies" $dummies 0 8
+    mirror::devices pair $p
     check_pattern $pattern
     foreach what {drains gates} {
         set map [set $what]
@@ -119,12 +104,7 @@ proc pair::check {parameters} {
     if {$bulk in [lrange $nets 0 3]} {
         error "pair: the bulk net \"$bulk\" is also a drain or a gate"
     }
-    layout::whole "pair: ring" $ring 0 1
-    layout::whole "pair: labels" $labels 0 1
-    layout::number "pair: ring_width" $ring_width 0.41
-    if {[llength $origin] != 2} {
-        error "pair: origin must be {x y}"
-    }
+    layout::placement pair $p
     return $p
 }
 
@@ -420,10 +400,9 @@ proc pair::draw {parameters} {
 
 # Write the SPICE subcircuit from the same parameters, one line a finger
 proc pair::emit {name parameters} {
-    variable models
     set p [check $parameters]
     dict with p {}
-    set model [dict get $models $type]
+    set model [dict get $mirror::models $type]
     set ports {}
     foreach net [list [dict get $drains A] [dict get $drains B] [dict get $gates A] [dict get $gates B] $source $bulk] {
         if {$net ni $ports} { lappend ports $net }

@@ -48,12 +48,7 @@ proc resistor::check {parameters} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $prefix]} {
         error "resistor: prefix \"$prefix\" is not a plain name"
     }
-    layout::whole "resistor: ring" $ring 0 1
-    layout::whole "resistor: labels" $labels 0 1
-    layout::number "resistor: ring_width" $ring_width 0.41
-    if {[llength $origin] != 2} {
-        error "resistor: origin must be {x y}"
-    }
+    layout::placement resistor $p
     return $p
 }
 
