@@ -1,46 +1,52 @@
 # gm_core layout
 
 source [file join [file dirname [info script]] .. prims assemble.tcl]
+source [file join [file dirname [info script]] .. prims pair.tcl]
 
 # Sizes from doc/gm_core.md
-set pmos   {type pfet w 8 l 0.5 fingers 2}
-set nref   {type nfet w 0.42 l 2.6 fingers 2}
-set nsmall {type nfet w 0.42 l 0.5 fingers 2}
-set psmall {type pfet w 0.84 l 0.5 fingers 2}
-set switch {type pfet w 5 l 0.5 fingers 2}
-set gm_row {type nfet w 5 l 0.3 fingers 2}
-set gm_units 24
-set switch_units 11
-set r_b {segments 1 length 5}
-set r_s {segments 10 length 13.5}
-set r_f {segments 18 length 15}
+set pmos      {type pfet w 8 l 0.5 fingers 2 dummies 0}
+set regulated {type pfet l 0.5 fingers 2 dummies 0}
+set nref      {type nfet w 1 l 6.2 fingers 2 dummies 0}
+set fold      {type nfet l 1 fingers 2 dummies 0}
+set single    {fingers 1 dummies 0}
+set gm_row    {type nfet w 40 l 0.3 fingers 2 dummies 0}
+set gm_units  3
+set r_b {segments 1 length 7}
+set r_s {segments 2 length 67.5}
+set r_f {segments 2 length 67.5}
 
-# Mirror: outputs interdigitated, the reference pair P Q in the centre
-set outputs [assemble::interdigitate {R 16 B 40}]
-set mirror_pattern [linsert $outputs [expr {[llength $outputs] / 2}] P Q]
-
-# MN2's 16 units in two rows of 8, each with its own dummies
-set mn2 [dict merge $nref [list pattern [lrepeat 8 K] drains {K n2} gate n1 source nr bulk vss]]
-
-# Blocks: rows and resistors, bottom up, each in its own ring
+# Transconductor, alone in its ring
 set transconductor [list ptap [list \
     [list mirror [dict merge $gm_row [list pattern [lrepeat $gm_units G] drains {G xo} gate xi source vss bulk vss]]]]]
+
+# Reference, fold and boost switch, bottom up
 set reference [list ptap [list \
-    [list mirror [dict merge $nsmall {pattern {I} drains {I boost_n} gate boost source vss bulk vss}]] \
-    [list mirror [dict merge $nsmall {pattern {K} drains {K n2} gate ns source vss bulk vss}]] \
-    [list mirror $mn2] \
-    [list mirror $mn2] \
-    [list mirror [dict merge $nref {pattern {A S} drains {A n1 S ns} gate n1 source vss bulk vss}]]]]
-set feedback [list ptap [list \
-    [list resistor [dict merge $r_f {a xo b xi bulk vss prefix RF}]]]]
-set resistors [list ptap [list \
-    [list resistor [dict merge $r_b {a nr b vss bulk vss prefix RB}]] \
-    [list resistor [dict merge $r_s {a vdd b ns bulk vss prefix RS}]]]]
+    [list mirror [dict merge $single {type nfet w 0.42 l 0.5 pattern {K} drains {K n2} gate ns source vss bulk vss}]] \
+    [list mirror [dict merge $nref {w 16 pattern {K} drains {K n2} gate n1 source nr bulk vss}]] \
+    [list mirror [dict merge $nref {pattern {A} drains {A n1} gate n1 source vss bulk vss}]] \
+    [list mirror [dict merge $nref {pattern {S} drains {S ns} gate n1 source vss bulk vss}]] \
+    [list mirror [dict merge $fold {w 2.5 pattern {F} drains {F nf} gate nf source vss bulk vss}]] \
+    [list mirror [dict merge $fold {w 8.75 pattern {T} drains {T tail} gate nf source vss bulk vss}]] \
+    [list mirror [dict merge $fold {w 10 pattern {K} drains {K nk} gate nf source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 2 l 0.5 pattern {W} drains {W nreg} gate boost source nk bulk vss}]]]]
+
+# Pair, common centroid with a dummy at each end
+set pair [list ptap [list \
+    [list pair {type nfet w 4 l 1 fingers 2 dummies 1 pattern {ABBA}
+        drains {A nreg B vdd} gates {A ref B amp} source tail bulk vss}]]]
+
+# PMOS mirror row and the regulated mirror, in one n-well
 set pmirror [list ntap [list \
-    [list mirror [dict merge $psmall {pattern {I} drains {I boost_n} gate boost source vdd bulk vdd}]] \
-    [list mirror [dict merge $switch [list pattern [lrepeat $switch_units W] drains {W xo} gate boost_n source nb bulk vdd]]] \
-    [list mirror [dict merge $pmos [list pattern $mirror_pattern drains {P n2 Q n1 R xo B nb} gate n2 source vdd bulk vdd]]]] \
+    [list mirror [dict merge $pmos {pattern {T P Q} drains {T nf P n2 Q n1} gate n2 source vdd bulk vdd}]] \
+    [list mirror [dict merge $regulated {w 4.4 pattern {D} drains {D nreg} gate nreg source vdd bulk vdd}]] \
+    [list mirror [dict merge $regulated {w 35 pattern {O O} drains {O xo} gate nreg source vdd bulk vdd}]]] \
     vdd]
+
+# Resistors side by side, each lifted so that the stubs of those on its left pass below its pads
+set resistors [list \
+    [list resistor [dict merge $r_f {a xo b xi bulk vss prefix RF}] 0.0] \
+    [list resistor [dict merge $r_s {a vdd b ns bulk vss prefix RS}] 2.5] \
+    [list resistor [dict merge $r_b {a nr b vss bulk vss prefix RB}] 5.0]]
 
 # Stack blocks in a column from x, y; returns the column's box and pins
 proc column {blocks x y} {
@@ -57,22 +63,22 @@ proc column {blocks x y} {
     return [list [layout::union {*}$boxes] $pins]
 }
 
-# Transconductor and reference on the left, resistors on the right,
-# the PMOS mirror across the top
-lassign [column [list $transconductor $reference] 0 0] left_box left_pins
+# Transconductor, reference and pair on the left; resistors, then the PMOS
+# mirrors, on the right
+lassign [column [list $transconductor $reference $pair] 0 0] left_box left_pins
 set right_x [expr {[lindex $left_box 2] + 2.0}]
-lassign [column [list $feedback $resistors] $right_x 0] right_box right_pins
-set top [expr {max([lindex $left_box 3], [lindex $right_box 3]) + $assemble::block_gap}]
-lassign [column [list $pmirror] 0 $top] mirror_box mirror_pins
+lassign [assemble::across ptap $resistors $right_x 0 0.5] resistor_box resistor_pins
+lassign [column [list $pmirror] $right_x [expr {[lindex $resistor_box 3] + $assemble::block_gap}]] mirror_box mirror_pins
+set right_box [layout::union $resistor_box $mirror_box]
 
 # Buses on both sides, joined by straps below
-set left_lines [assemble::bus [list {*}$left_pins {*}$mirror_pins] \
-    {xo xi vss vdd nr ns boost boost_n nb n2 n1} -1.0 left]
-set right_lines [assemble::bus $right_pins {xo xi vss vdd nr ns} [expr {[lindex $right_box 2] + 1.0}] right]
-assemble::straps $left_lines $right_lines {xo xi vss vdd nr ns} -0.5
+set shared {xo xi vss vdd nr ns nf n2 n1 nreg}
+set left_lines [assemble::bus $left_pins [list {*}$shared tail nk boost amp ref] -1.0 left]
+set right_lines [assemble::bus [list {*}$resistor_pins {*}$mirror_pins] $shared [expr {[lindex $right_box 2] + 1.0}] right]
+assemble::straps $left_lines $right_lines $shared -0.5
 
 # Ports on the left bus
-foreach port {xi xo boost vdd vss} {
+foreach port {xi xo boost amp ref vdd vss} {
     lassign [dict get $left_lines $port] x y0 y1
     layout::pin $port metal1 [expr {$x - 0.15}] [expr {$y1 - 0.6}] [expr {$x + 0.15}] $y1
 }

@@ -8,8 +8,9 @@ XBP1 en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XBN2 boost en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBP2 boost en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
-* Bias and transconductor
-Xcore xi xo boost vdd vss gm_core
+* Bias, regulated mirror and transconductor, the pair held toward the
+* regulated mirror until the detector drives amp and ref
+Xcore xi xo boost vss vdd vdd vss gm_core
 
 * Load capacitors with their trim banks
 Xcxi xi trim[0] trim[1] trim[2] trim[3] vss c_xi

@@ -2,7 +2,8 @@ Design review of xo16m
 ======================
 
 This table follows the findings of the plan's review, one row each, with the case from the second
-review of the plan that held. A row is marked open until the test or run in its last column exists
+review of the plan that held and the findings of the review of the regulated mirror and the
+simulation cost. A row is marked open until the test or run in its last column exists
 and passes. Severity is the review's: serious findings could leave the block failing a row of the
 specification in use, minor ones could hide a fault or cost margin.
 
@@ -130,16 +131,19 @@ specification in use, minor ones could hide a fault or cost margin.
    * - DR15
      - A mirror_quarter patch that cut only the regulated branch could pass on the boost alone.
      - minor
-     - The patch cuts every mirror output that feeds the transconductor.
-     - the mirror_quarter fault
-     - open
+     - The patch cuts every mirror output that feeds the transconductor. In the redrawn gm_core
+       the boost reaches xo through the regulated mirror, so cutting that mirror's output to a
+       quarter cuts both, and the pair's tail is left alone.
+     - the mirror_quarter fault (spec:rneg)
+     - open (covered once sign-off catches it on the redrawn gm_core)
    * - DR16
      - At ss, -40 C the pair's tail has little headroom, and a follower level shift can switch the
        pair off.
      - minor
      - The followers' level shift is chosen at ss, -40 C, 1.62 V.
-     - the sizing table; the current and startup rows at ss_cold
-     - open
+     - tests/gm_core_steer.test (the tail's headroom over the steering sweep and the common-mode
+       window at ss_cold, 0.75 V to at least 1.10 V); the current and startup rows at ss_cold
+     - open (the detector is not built)
    * - R2-1
      - At enable, xi charges through R_F while the mean filter lags, so the detector reads the bias
        transient as amplitude and can set the latch before the crystal oscillates. Lower trim codes
@@ -149,3 +153,41 @@ specification in use, minor ones could hide a fault or cost margin.
        enable or power-on; the start-up bench runs at code 0 as well as 15.
      - startup bench at codes 0 and 15
      - open (the latch is not built)
+   * - RM1
+     - A regulated branch that is only diverted by the pair leaves the supply carrying it (334 uA
+       at ff, 125 C), and a 1:1 regulated mirror holds at most about 0.2 V peak at xi at
+       ss, -40 C.
+     - serious
+     - The tail is a few reference units folded through an NMOS mirror and feeds a regulated PMOS
+       mirror of gain 16, whose largest output is 163 uA at ss, -40 C. The sizing run sums the
+       settled supply at every corner.
+     - tests/gm_core_steer.test (supply falls at ss_cold and ff_hot); reports/sizing.md, section
+       Settled supply current; the current row
+     - open (the sweep and the sum exist and pass; the current row waits for the steady bench)
+   * - RM2
+     - The device caps could not hold the core.
+     - serious
+     - The caps are 100 MOS and 16 res_xhigh_po_0p35 instances, from a counted device list.
+     - doc/ci_time.md, section Devices, with the counts of the extracted gm_core, C_XI and C_XO
+     - open (xo16m has no layout, so its whole count is an estimate)
+   * - RM3
+     - Seven start-up runs and seven no_boost reruns do not fit CI on two cores.
+     - serious
+     - The no_boost fault targets an own row, startup_worst, at ss_cold alone; the start-up
+       bench's step is chosen against a 1 ns run; a total over 60 minutes is an open item.
+     - doc/ci_time.md (the step comparison and a two-core run); the no_boost fault entry
+     - open (the start-up bench and the fault are not built)
+   * - RM4
+     - The steady bench cannot settle within its first budget of 15 s a run.
+     - serious
+     - The steady bench is budgeted at 2 minutes a run, preset at each corner's settled state.
+     - doc/ci_time.md; the steady bench's settle test
+     - open (the steady bench is not built)
+   * - RM5
+     - Stopping every start-up run at 1.51 ms reports 1510 for a run that tripped and would pass.
+     - serious
+     - The run stops at 1.51 ms only when the detector has not tripped; after a trip it runs until
+       settled, and past 2.5 ms it ends with an error.
+     - tests of the start-up measurement on synthetic envelopes: settled, slowly settling, never
+       tripped, tripped late
+     - open (the start-up bench is not built)

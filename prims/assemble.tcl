@@ -62,24 +62,56 @@ proc assemble::draw_element {element} {
 #
 # Returns the ring's outer box and a list of {net layer x0 y0 x1 y1} pins.
 proc assemble::block {type elements x0 y0 ring_width {bulk vss}} {
-    variable gap
     variable clearance
-    set pins {}
-    set inner_x [expr {$x0 + $ring_width + $clearance}]
-    set y [expr {$y0 + $ring_width + $clearance}]
+    set margin [expr {$ring_width + $clearance}]
+    lassign [lay $elements [expr {$x0 + $margin}] [expr {$y0 + $margin}] up] boxes pins
+    return [enclose $type [layout::union {*}$boxes] $ring_width $bulk $pins]
+}
+
+# Place elements left to right inside one ring whose inner box starts at x0 y0
+#
+# Each element is {kind parameters rise}, where rise lifts it above the
+# block's floor so that the met2 stubs of elements on one side pass below
+# the pins of the others. Returns the ring's outer box and the pins.
+proc assemble::across {type elements x0 y0 ring_width {bulk vss}} {
+    variable clearance
+    set margin [expr {$ring_width + $clearance}]
+    set floor [expr {$y0 + $margin}]
+    lassign [lay $elements [expr {$x0 + $margin}] $floor across] boxes pins
+    set contents [layout::union {*}$boxes]
+    lset contents 1 [expr {min([lindex $contents 1], $floor)}]
+    return [enclose $type $contents $ring_width $bulk $pins]
+}
+
+# Draw elements without rings from x y, upwards or across, with a gap between
+#
+# Returns the boxes drawn and their pins.
+proc assemble::lay {elements x y direction} {
+    variable gap
     set boxes {}
+    set pins {}
     foreach element $elements {
-        lassign $element kind parameters
+        lassign $element kind parameters rise
+        if {$rise eq {}} { set rise 0.0 }
         dict set parameters ring 0
         dict set parameters origin {0 0}
         lassign [${kind}::extent $parameters] a0 b0 a1 b1
-        dict set parameters origin [list [expr {$inner_x - $a0}] [expr {$y - $b0}]]
+        dict set parameters origin [list [expr {$x - $a0}] [expr {$y + $rise - $b0}]]
         set drawn [${kind}::draw $parameters]
         lappend boxes [dict get $drawn box]
         lappend pins {*}[dict get $drawn pins]
-        set y [expr {$y + ($b1 - $b0) + $gap}]
+        if {$direction eq "up"} {
+            set y [expr {$y + ($b1 - $b0) + $gap}]
+        } else {
+            set x [expr {$x + ($a1 - $a0) + $gap}]
+        }
     }
-    set contents [layout::union {*}$boxes]
+    return [list $boxes $pins]
+}
+
+# Draw a ring around the contents and add its tap to the pins
+proc assemble::enclose {type contents ring_width bulk pins} {
+    variable clearance
     set inner [layout::grow $contents $clearance]
     set ring [guard_ring::draw [list type $type inner $inner width $ring_width contents $contents clearance $clearance]]
     # The ring's tap, inside its well where it has one

@@ -16,26 +16,32 @@ namespace eval mim_array {
     variable contact_inset 0.2
     variable strap_pitch 0.8
     variable via_margin 1.0
+    # Holder pitch, and the rise of each holder over its left neighbour that
+    # keeps their bottom pads on separate met2 tracks
+    variable holder_pitch 0.83
+    variable holder_rise 0.5
+    # Spaces beside the vss spine, which lies between holders and switches
+    variable spine_space 0.6
+    variable spine_width 0.3
 }
 
 # Bits are capacitances in pF at typical MIM, one MIM each, the first on trim0.
-# switch_w is the smallest bit's switch, and every switch scales with its bit.
+# Each bit's switch is one nfet finger; switch_w is the smallest bit's, and
+# every switch scales with its bit.
 #
-# An off bit's bottom plate is held to vss by a res_xhigh_po_0p35 of
-# holder_segments x holder_length um, not by a weak nfet, because the nfet's
-# channel capacitance to its gate loads the plate and costs several uS a bit
-# at 16 MHz.
+# An off bit's bottom plate is held to vss by one res_xhigh_po_0p35 body of
+# holder_length um, not by a weak nfet, because the nfet's channel
+# capacitance to its gate loads the plate and costs several uS a bit at 16 MHz.
 proc mim_array::defaults {} {
     return {
         unit_w    27.8
         unit_l    27.8
         units     8
-        columns   4
+        columns   3
         bits      {0.2 0.4 0.8 1.6}
-        switch_w  12
+        switch_w  3
         switch_l  0.3
-        holder_segments 16
-        holder_length 10
+        holder_length 100
         top       xi
         trim      trim
         vss       vss
@@ -63,11 +69,13 @@ proc mim_array::check {parameters} {
     foreach bit $bits {
         layout::number "mim_array: bit capacitance (pF)" $bit $least $most
     }
-    # Allow two fingers of 0.42 um at least
-    layout::number "mim_array: switch_w" $switch_w 0.84 100
+    layout::number "mim_array: switch_w" $switch_w 0.42 100
     layout::number "mim_array: switch_l" $switch_l 0.3 2
-    layout::whole "mim_array: holder_segments" $holder_segments 1 64
-    layout::number "mim_array: holder_length" $holder_length 2.0 50
+    set widest [tcl::mathfunc::max {*}[lmap k [lsearch -all $bits *] {switch_width $p $k}]]
+    if {$widest > 100} {
+        error "mim_array: the largest bit's switch would be $widest um wide, above the 100 um of one finger"
+    }
+    layout::number "mim_array: holder_length" $holder_length 2.0 200
     foreach net [list $top $trim $vss] {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
             error "mim_array: net name \"$net\" is not a plain name"
@@ -78,8 +86,8 @@ proc mim_array::check {parameters} {
         error "mim_array: the top plate, vss and trim nets must differ ([join $nets {, }])"
     }
     foreach net $nets {
-        if {[regexp {^(bottom[0-9]+|rh[0-9]+_[0-9]+)$} [string tolower $net]]} {
-            error "mim_array: net \"$net\" clashes with the inner nets bottomK and rhK_N"
+        if {[regexp {^bottom[0-9]+$} [string tolower $net]]} {
+            error "mim_array: net \"$net\" clashes with the inner nets bottomK"
         }
     }
     layout::placement mim_array $p
@@ -110,29 +118,29 @@ proc mim_array::trims {p} {
     return $nets
 }
 
-# Switch of a bit, in units of two fingers, one unit per smallest bit
-proc mim_array::switch_row {p k} {
+# Width of a bit's switch in um, on a 10 nm step
+proc mim_array::switch_width {p k} {
     set bits [dict get $p bits]
     set smallest [tcl::mathfunc::min {*}$bits]
-    set count [expr {max(1, int(round([lindex $bits $k] / $smallest)))}]
-    return [list type nfet w [expr {[dict get $p switch_w] / 2.0}] l [dict get $p switch_l] \
-        fingers 2 pattern [lrepeat $count S] drains [list S bottom$k] \
+    return [expr {round([dict get $p switch_w] * [lindex $bits $k] / $smallest * 100) / 100.0}]
+}
+
+# Switch of a bit: one finger from its bottom plate to vss
+proc mim_array::switch_row {p k} {
+    return [list type nfet w [switch_width $p $k] l [dict get $p switch_l] \
+        fingers 1 pattern S drains [list S bottom$k] \
         gate [lindex [trims $p] $k] source [dict get $p vss] bulk [dict get $p vss] dummies 0]
 }
 
-# Holder of a bit, from its bottom plate to vss
+# Holder of a bit: one body from its bottom plate to vss
 proc mim_array::holder {p k} {
-    return [list segments [dict get $p holder_segments] length [dict get $p holder_length] \
+    return [list segments 1 length [dict get $p holder_length] \
         a bottom$k b [dict get $p vss] bulk [dict get $p vss] prefix RH${k}_]
 }
 
-# Elements of the switch block, bottom up
-proc mim_array::elements {p} {
-    set elements {}
-    for {set k 0} {$k < [llength [dict get $p bits]]} {incr k} {
-        lappend elements [list mirror [switch_row $p $k]] [list resistor [holder $p $k]]
-    }
-    return $elements
+# Box of an element drawn without a ring at the origin
+proc mim_array::footprint {kind parameters} {
+    return [${kind}::extent [dict merge $parameters {ring 0 origin {0 0}}]]
 }
 
 # Positions of every part, in um, from the parameters alone
@@ -142,6 +150,10 @@ proc mim_array::plan {p} {
     variable plate_margin
     variable strap_pitch
     variable via_margin
+    variable holder_pitch
+    variable holder_rise
+    variable spine_space
+    variable spine_width
     dict with p {}
     lassign $origin ox oy
     set count [llength $bits]
@@ -152,18 +164,35 @@ proc mim_array::plan {p} {
         lappend straps [expr {$oy + 1.5 + $k * $strap_pitch}]
     }
 
-    # Size the switch block and its ring
+    # Stand the holders side by side, each a step higher than the last
     set block_y [expr {[lindex $straps end] + 1.0}]
-    set width 0
-    set height [expr {-$assemble::gap}]
-    foreach element [elements $p] {
-        lassign $element kind parameters
-        lassign [${kind}::extent [dict merge $parameters {ring 0 origin {0 0}}]] x0 y0 x1 y1
-        set width [expr {max($width, $x1 - $x0)}]
-        set height [expr {$height + ($y1 - $y0) + $assemble::gap}]
-    }
     set margin [expr {$ring_width + $assemble::clearance}]
-    set ring_box [list $ox $block_y [expr {$ox + $width + 2 * $margin}] [expr {$block_y + $height + 2 * $margin}]]
+    set inner_x [expr {$ox + $margin}]
+    set inner_y [expr {$block_y + $margin}]
+    set holder_origins {}
+    set boxes {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [footprint resistor [holder $p $k]] a0 b0 a1 b1
+        set x [expr {$inner_x + $k * $holder_pitch}]
+        set y [expr {$inner_y + $k * $holder_rise}]
+        lappend holder_origins [list [expr {$x - $a0}] [expr {$y - $b0}]]
+        lappend boxes [list $x $y [expr {$x + $a1 - $a0}] [expr {$y + $b1 - $b0}]]
+    }
+    set holders_right [lindex [layout::union {*}$boxes] 2]
+    set spine_x [expr {$holders_right + $spine_space}]
+
+    # Stack the switches right of the spine, clear of the holders' bottom heads
+    set column_x [expr {$spine_x + $spine_width + $spine_space}]
+    set y [expr {$inner_y + ($count - 1) * $holder_rise + $resistor::head + $assemble::gap}]
+    set switch_origins {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [footprint mirror [switch_row $p $k]] a0 b0 a1 b1
+        lappend switch_origins [list [expr {$column_x - $a0}] [expr {$y - $b0}]]
+        lappend boxes [list $column_x $y [expr {$column_x + $a1 - $a0}] [expr {$y + $b1 - $b0}]]
+        set y [expr {$y + ($b1 - $b0) + $assemble::gap}]
+    }
+    set contents [layout::union {*}$boxes]
+    set ring_box [layout::grow $contents $margin]
 
     # Order the bus lines, vss outermost
     set nets [list]
@@ -205,9 +234,10 @@ proc mim_array::plan {p} {
 
     set box [layout::union $ring_box $fixed_plate \
         [list [lindex $ring_box 0] $oy [expr {max($bits_right, [lindex $units_box 2]) + $plate_margin}] $oy]]
-    return [dict create straps $straps ring_box $ring_box block_y $block_y lines $lines nets $nets \
-        left $left bit_boxes $bit_boxes unit_boxes $unit_boxes fixed_plate $fixed_plate \
-        vss_strap $vss_strap box $box]
+    return [dict create straps $straps ring_box $ring_box contents $contents \
+        holder_origins $holder_origins switch_origins $switch_origins spine_x $spine_x \
+        lines $lines nets $nets left $left bit_boxes $bit_boxes unit_boxes $unit_boxes \
+        fixed_plate $fixed_plate vss_strap $vss_strap box $box]
 }
 
 # Outer box of the primitive
@@ -238,6 +268,7 @@ proc mim_array::capacitor {box} {
 proc mim_array::draw {parameters} {
     variable plate_margin
     variable via_margin
+    variable spine_width
     set p [check $parameters]
     set plan [plan $p]
     dict with p {}
@@ -245,23 +276,43 @@ proc mim_array::draw {parameters} {
     lassign $origin ox oy
     set count [llength $bits]
 
-    # Stack switches and holders as assemble::block does, in a ptap ring
-    # unless the parent gives one
+    # Draw the holders; their bottom pads go to the bus, their top pads to vss
     set pins {}
-    set boxes {}
-    set inner_x [expr {$ox + $ring_width + $assemble::clearance}]
-    set y [expr {$block_y + $ring_width + $assemble::clearance}]
-    foreach element [elements $p] {
-        lassign $element kind element_parameters
-        lassign [${kind}::extent [dict merge $element_parameters {ring 0 origin {0 0}}]] a0 b0 a1 b1
-        set found [${kind}::draw [dict merge $element_parameters \
-            [list ring 0 origin [list [expr {$inner_x - $a0}] [expr {$y - $b0}]]]]]
-        lappend boxes [dict get $found box]
-        lappend pins {*}[dict get $found pins]
-        set y [expr {$y + ($b1 - $b0) + $assemble::gap}]
+    set heads {}
+    for {set k 0} {$k < $count} {incr k} {
+        set found [resistor::draw [dict merge [holder $p $k] [list ring 0 origin [lindex $holder_origins $k]]]]
+        foreach pin [dict get $found pins] {
+            if {[lindex $pin 0] eq $vss} {
+                lappend heads $pin
+            } else {
+                lappend pins $pin
+            }
+        }
     }
+
+    # Draw the switches
+    set sources {}
+    for {set k 0} {$k < $count} {incr k} {
+        set found [mirror::draw [dict merge [switch_row $p $k] [list ring 0 origin [lindex $switch_origins $k]]]]
+        lappend pins {*}[dict get $found pins]
+        lappend sources [lsearch -index 0 -inline [dict get $found pins] $vss]
+    }
+
+    # Join the holders' top pads on met2 and take them down a spine to the top
+    # switch's source track, because a line to the bus would cross the switches
+    set bar_y [tcl::mathfunc::max {*}[lmap pin $heads {expr {([lindex $pin 3] + [lindex $pin 5]) / 2.0}}]]
+    foreach pin $heads {
+        lassign $pin - - x0 y0 x1 y1
+        layout::rect metal2 $x0 $y0 $x1 [expr {$bar_y + 0.15}]
+    }
+    set spine_right [expr {$spine_x + $spine_width}]
+    layout::rect metal2 [lindex $heads 0 2] [expr {$bar_y - 0.15}] $spine_right [expr {$bar_y + 0.15}]
+    lassign [lindex $sources end] - - sx0 sy0 sx1 sy1
+    layout::rect metal2 $spine_x [expr {min($sy0, $bar_y - 0.15)}] $spine_right [expr {max($sy1, $bar_y + 0.15)}]
+    layout::rect metal2 $spine_x $sy0 $sx0 $sy1
+
+    # Close a ptap ring round them unless the parent gives one
     if {$ring} {
-        set contents [layout::union {*}$boxes]
         set drawn_ring [guard_ring::draw [list type ptap inner [layout::grow $contents $assemble::clearance] \
             width $ring_width contents $contents clearance $assemble::clearance]]
         lappend pins [list $vss ring {*}$drawn_ring $ring_width]

@@ -33,8 +33,8 @@ proc mirror::defaults {} {
     }
 }
 
-# Check the device parameters of a row of fingers
-proc mirror::devices {what p} {
+# Check the device parameters of a row of fingers; single allows one finger
+proc mirror::devices {what p {single 0}} {
     variable models
     dict with p {}
     if {![dict exists $models $type]} {
@@ -43,18 +43,22 @@ proc mirror::devices {what p} {
     layout::number "$what: w" $w 0.42 100
     # Shorter gates would need wider poly heads than the stripe allows
     layout::number "$what: l" $l 0.3 50
-    layout::whole "$what: fingers" $fingers 2 64
-    if {$fingers % 2} {
+    layout::whole "$what: fingers" $fingers 1 64
+    layout::whole "$what: dummies" $dummies 0 8
+    if {$fingers == 1 && !$single} {
+        error "$what: fingers is 1; a single finger ends on its drain, so it needs a mirror row of exactly one unit and no dummies"
+    }
+    if {$fingers > 1 && $fingers % 2} {
         error "$what: fingers is $fingers; a unit needs an even number so that it ends on its source"
     }
-    layout::whole "$what: dummies" $dummies 0 8
 }
 
 # Reject a missing or impossible parameter
 proc mirror::check {parameters} {
     set p [layout::params mirror [defaults] $parameters]
     dict with p {}
-    devices mirror $p
+    set single [expr {[llength $pattern] == 1 && [string is integer -strict $dummies] && $dummies == 0}]
+    devices mirror $p $single
     if {[llength $pattern] == 0} {
         error "mirror: the pattern is empty"
     }
@@ -131,7 +135,13 @@ proc mirror::stripes {p} {
             set position 0
         }
     }
-    lappend stripes {}
+
+    # Close the row on a source, or on the drain of a lone finger
+    if {[dict get $p fingers] == 1} {
+        lappend stripes [lindex $gates end]
+    } else {
+        lappend stripes {}
+    }
     return $stripes
 }
 

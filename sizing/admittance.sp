@@ -1,17 +1,24 @@
 gm_core and transconductor admittances for the sizing flow
 * The runner places the model lines, .temp, .param vdd and the cells after this title.
 
-* gm_core with the boost switched by the parameter boost_on
+* gm_core with the boost switched by the parameter boost_on, the pair toward the regulated mirror
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd * boost_on}
-Xcore xi xo boost vdd 0 gm_core
+Vamp amp 0 0
+Vref ref 0 {vdd}
+Xcore xi xo boost amp ref vdd 0 gm_core
 I1 0 xi dc 0 ac 0
 I2 0 xo dc 0 ac 0
 
-* Replica of the transconductor, biased at gm_core's operating point
+* Replica of the transconductor's six fingers, biased at gm_core's operating point
 Vgate rg 0 dc 0.6 ac 0
 Vdrain rd 0 dc 0.6 ac 0
-XMG rd rg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=48
+XMG_1 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
+XMG_2 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
+XMG_3 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
+XMG_4 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
+XMG_5 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
+XMG_6 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
 
 .control
 op
@@ -20,39 +27,39 @@ let vxo = v(xo)
 echo "vxi_v = $&vxi"
 echo "vxo_v = $&vxo"
 
-* Currents of the reference, the mirror outputs and the transconductor
+* Currents of the reference, the pair's tail, the regulated output and the transconductor
 let i_ref = 0
+let i_tail = 0
 let k = 1
 while k le 2
   let i_ref = i_ref + @m.xcore.xmn1_{$&k}.msky130_fd_pr__nfet_01v8[id]
+  let i_tail = i_tail + @m.xcore.xmt_{$&k}.msky130_fd_pr__nfet_01v8[id]
   let k = k + 1
 end
-let i_reg = 0
+let i_out = 0
 let k = 1
-while k le 32
-  let i_reg = i_reg + abs(@m.xcore.xmpr_{$&k}.msky130_fd_pr__pfet_01v8[id])
-  let k = k + 1
-end
-let i_boost = 0
-let k = 1
-while k le 80
-  let i_boost = i_boost + abs(@m.xcore.xmpb_{$&k}.msky130_fd_pr__pfet_01v8[id])
+while k le 4
+  let i_out = i_out + abs(@m.xcore.xmro_{$&k}.msky130_fd_pr__pfet_01v8[id])
   let k = k + 1
 end
 let i_mg = 0
 let k = 1
-while k le 48
+while k le 6
   let i_mg = i_mg + @m.xcore.xmg_{$&k}.msky130_fd_pr__nfet_01v8[id]
   let k = k + 1
 end
 let i_ref_ua = i_ref * 1e6
-let i_reg_ua = i_reg * 1e6
-let i_boost_ua = i_boost * 1e6
+let i_tail_ua = i_tail * 1e6
+let i_out_ua = i_out * 1e6
 let i_mg_ua = i_mg * 1e6
+let i_supply_ua = -i(vdd) * 1e6
 echo "i_ref_ua = $&i_ref_ua"
-echo "i_reg_ua = $&i_reg_ua"
-echo "i_boost_ua = $&i_boost_ua"
+echo "i_tail_ua = $&i_tail_ua"
+echo "i_out_ua = $&i_out_ua"
 echo "i_mg_ua = $&i_mg_ua"
+echo "i_supply_ua = $&i_supply_ua"
+let vsupply = v(vdd)
+set supply = "$&vsupply"
 
 * Bias the replica where the transconductor sits
 alter vgate dc = $&vxi
@@ -97,5 +104,12 @@ foreach name c11 c12 c21 c22 m11 m12 m21 m22
   let part = imag({$name})
   echo "{$name}_b = $&part"
 end
+
+* Supply of the fixed branches alone, the pair steered to the rail
+alter vamp dc = $supply
+alter vref dc = 0
+op
+let i_fixed_ua = -i(vdd) * 1e6
+echo "i_fixed_ua = $&i_fixed_ua"
 .endc
 .end

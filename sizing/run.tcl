@@ -29,8 +29,26 @@ foreach entry $corners {
     set current_slope [expr {([dict get $device gm] - [dict get $device_off gm]) \
         / (1e-6 * ([dict get $on i_mg_ua] - [dict get $off i_mg_ua]))}]
     dict set row slope [sizing::slope $device_off $circuit_off $current_slope]
+
+    # Settled current at the planned amplitude, from the transfer curve at the boost-off bias
+    set critical [sizing::critical_gm $device_off $circuit_off [dict get $crystal xtal_r1]]
+    set curve [sizing::transfer $corner [dict get $off vxo_v]]
+    dict set row critical $critical
+    dict set row settled [sizing::settled $curve $sizing::amplitude $critical]
     dict set results $corner $row
 }
+
+# Negative resistance at ss_cold with R_B drawn 17.7% longer, standing for its
+# temperature coefficient at -40 C, which ngspice leaves out
+set stretch 1.177
+set slow_cells [sizing::stretched_bias $stretch]
+set kept $sizing::cells
+set sizing::cells $slow_cells
+set slow_on [sizing::admittances ss_cold 1 sizing_admittance_ss_cold_rb]
+set sizing::cells $kept
+set slow_row [dict get $results ss_cold]
+set slow_circuit [sizing::circuit [sizing::extras $slow_on] [dict get $slow_row arrays] [dict get $slow_row crystal] 15]
+set slow [pierce::yin [sizing::device $slow_on] $slow_circuit]
 
 # Split of C_XI against C_XO at CL, at the worst corner and at tt
 set candidates {}
@@ -67,28 +85,28 @@ set q [pierce::crystal_q [dict get $tt crystal]]
 lappend out [format "The crystal's own Q is %.0f from 1/(w R1 C1) and %.0f from w L1 / R1, at its series resonance of %.6f MHz." \
     [dict get $q q_c1] [dict get $q q_l1] [expr {[dict get $q fs] / 1e6}]] ""
 
-lappend out "## Transconductor and currents, boost on" ""
-lappend out "The transconductor's admittances come from a replica of its 48 fingers biased at gm_core's own operating point. The regulated and boost currents are gm_core's mirror outputs with the boost on." ""
-lappend out "| corner | I_ref (uA) | I_reg (uA) | I_boost (uA) | I_MG (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |"
+lappend out "## Transconductor and currents" ""
+lappend out "The transconductor's admittances come from a replica of its six fingers biased at gm_core's own operating point with the boost on. The pair is steered wholly toward the regulated mirror, as at zero amplitude, so the regulated output with the boost off is its largest, and with the boost on it is the start-up current." ""
+lappend out "| corner | I_ref (uA) | tail (uA) | largest regulated (uA) | start-up (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |"
 lappend out "|---|---|---|---|---|---|---|---|---|---|"
 foreach corner [dict keys $results] {
     set row [dict get $results $corner]
     set d [dict get $row device]
     lappend out [format "| %s | %.2f | %.1f | %.1f | %.1f | %.3f | %.1f | %.0f | %.1f | %.0f |" $corner \
-        [dict get $row on i_ref_ua] [dict get $row on i_reg_ua] [dict get $row on i_boost_ua] [dict get $row on i_mg_ua] \
+        [dict get $row on i_ref_ua] [dict get $row off i_tail_ua] [dict get $row off i_out_ua] [dict get $row on i_out_ua] \
         [expr {1e3 * [dict get $d gm]}] [expr {1e6 * [dict get $d gds]}] [expr {1e15 * [dict get $d cgs]}] \
         [expr {1e15 * [dict get $d cgd]}] [expr {1e15 * [dict get $d cdb]}]]
 }
 set largest {}
 foreach corner [dict keys $results] {
-    set total [expr {[dict get $results $corner on i_reg_ua] + [dict get $results $corner on i_boost_ua]}]
+    set total [dict get $results $corner on i_out_ua]
     if {$largest eq {} || $total > [lindex $largest 1]} {
         set largest [list $corner $total]
     }
 }
 lassign $largest corner total
-lappend out "" [format "The largest start-up current is at %s: %.0f uA from the regulated branch and %.0f uA from the boost, %.0f uA into the transconductor." \
-    $corner [dict get $results $corner on i_reg_ua] [dict get $results $corner on i_boost_ua] [dict get $results $corner on i_mg_ua]] ""
+lappend out "" [format "The largest start-up current into the transconductor is %.0f uA, at %s, of which %.0f uA is the regulated branch's largest and the rest the boost." \
+    $total $corner [dict get $results $corner off i_out_ua]] ""
 
 lappend out "## Negative resistance and loaded Q" ""
 lappend out "The load capacitors are the emitted arrays at each corner's MIM model. rneg is -Re(1/Yin) at 16 MHz in the start-up state, the loop figures are at the frequency where the phase of -Sv is zero, and 1 - Q_L/Q is how far the amplifier lowers the loaded Q below the crystal's." ""
@@ -111,8 +129,9 @@ foreach corner [dict keys $results] {
         set worst [list $corner $value]
     }
 }
-lappend out "" [format "The least negative resistance at code 15 is %.0f ohm at %s, against the specification's %s ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here; doc/gm_core.md gives the margin with R_B 17%% high at ss, -40 C." \
+lappend out "" [format "The least negative resistance at code 15 is %.0f ohm at %s, against the specification's %s ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here." \
     [lindex $worst 1] [lindex $worst 0] [spec::limit rneg min]] ""
+lappend out "The same run repeats ss_cold with R_B drawn [format %.1f [expr {100 * ($stretch - 1)}]]% longer in a copy of gm_core ([format %.2f [expr {7 * $stretch}]] um for 7 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives [format %.0f [dict get $slow_on i_out_ua]] uA into the transconductor and [format %.0f [dict get $slow rneg]] ohm at code 15, [expr {[dict get $slow rneg] >= [spec::limit rneg min] ? {above} : {below}}] the specification's [spec::limit rneg min] ohm." ""
 
 lappend out "## Regulated branch alone" ""
 lappend out "With the boost off, the regulated branch alone gives this negative resistance at code 15. It is a reported result, not a design goal." ""
@@ -121,6 +140,31 @@ lappend out "|---|---|---|"
 foreach corner [dict keys $results] {
     set row [dict get $results $corner]
     lappend out [format "| %s | %.1f | %.0f |" $corner [dict get $row off i_mg_ua] [dict get $row regulated rneg]]
+}
+
+lappend out "" "## Settled supply current" ""
+lappend out [format "The regulation loop holds the amplitude at xi near %.0f mV. The critical gm is the transconductance at which the negative resistance at code 15 falls to R1, with the device's capacitances and gds kept at the largest regulated current. The settled current is the transconductor's mean current when its gate is driven by v0 + A cos(wt) at A = %.0f mV and its fundamental current over A equals the critical gm. It comes from the DC transfer curve of its six fingers at the boost-off drain voltage (sizing/transfer.sp), so the drain swing and the device's charge are left out. The class limit, the critical gm times A over two, is the least mean current that any transconductor can sustain it with. The fixed branches are the supply with the pair steered wholly to the rail: the reference's two legs, the fold's feed, the tail and R_S." \
+    [expr {1e3 * $sizing::amplitude}] [expr {1e3 * $sizing::amplitude}]] ""
+lappend out "| corner | critical gm (mS) | class limit (uA) | settled (uA) | largest regulated (uA) | fixed branches (uA) | settled supply (uA) |"
+lappend out "|---|---|---|---|---|---|---|"
+set starved {}
+set highest {}
+foreach corner [dict keys $results] {
+    set row [dict get $results $corner]
+    set current [expr {1e6 * [dict get $row settled current]}]
+    set largest [dict get $row off i_out_ua]
+    set supply [expr {[dict get $row off i_fixed_ua] + min($current, $largest)}]
+    if {$current > $largest} { lappend starved $corner }
+    if {$highest eq {} || $supply > [lindex $highest 1]} { set highest [list $corner $supply] }
+    lappend out [format "| %s | %.3f | %.0f | %.0f | %.0f | %.1f | %.0f |" $corner [expr {1e3 * [dict get $row critical]}] \
+        [expr {1e6 * [dict get $row critical] * $sizing::amplitude / 2}] $current $largest [dict get $row off i_fixed_ua] $supply]
+}
+lappend out "" [format "The highest settled supply of gm_core is %.0f uA, at %s, against the specification's %s uA for the whole block, which still has to carry the detector and the buffer." \
+    [lindex $highest 1] [lindex $highest 0] [spec::limit current max]]
+if {[llength $starved]} {
+    lappend out "At [join $starved {, }] the settled current exceeds the largest regulated current, so the amplitude settles below [format %.0f [expr {1e3 * $sizing::amplitude}]] mV there, and the supply column holds the largest regulated current."
+} else {
+    lappend out "At every corner the largest regulated current exceeds the settled current, so the loop can hold the amplitude."
 }
 
 lappend out "" "## Split of C_XI against C_XO" ""

@@ -8,6 +8,8 @@ namespace eval sizing {
     variable detector_tau 15e-6
     variable target_tau 65e-6
     variable amplitude 0.3
+    # Samples a cycle for the large-signal model
+    variable cycle_points 256
     # Schematics that every deck of the flow reads
     variable cells {cells/gm_core.spice cells/xo16m.spice build/spice/c_xi.spice build/spice/c_xo.spice}
 }
@@ -52,12 +54,13 @@ proc sizing::run {deck corner name args} {
 }
 
 # Admittances of gm_core and of its transconductor alone, boost on or off
-proc sizing::admittances {corner boost} {
-    set figures {vxi_v vxo_v i_ref_ua i_reg_ua i_boost_ua i_mg_ua}
+proc sizing::admittances {corner boost {name ""}} {
+    set figures {vxi_v vxo_v i_ref_ua i_tail_ua i_out_ua i_mg_ua i_supply_ua i_fixed_ua}
     foreach name {c11 c12 c21 c22 m11 m12 m21 m22} {
         lappend figures ${name}_g ${name}_b
     }
-    return [run sizing/admittance.sp $corner sizing_admittance_${corner}_$boost \
+    if {$name eq ""} { set name sizing_admittance_${corner}_$boost }
+    return [run sizing/admittance.sp $corner $name \
         -figures $figures -lines [list ".param boost_on=$boost"]]
 }
 
@@ -171,4 +174,137 @@ proc sizing::slope {device circuit current_slope} {
     set down [pierce::yin [dict replace $device gm [expr {$gm * 0.99}]] $circuit]
     set per_gm [expr {([dict get $up rneg] - [dict get $down rneg]) / (0.02 * $gm)}]
     return [expr {$per_gm * $current_slope}]
+}
+
+# Transfer curve of the transconductor at a drain voltage, as {vgs id} pairs
+proc sizing::transfer {corner drain_v} {
+    variable root
+    set name sizing_transfer_$corner
+    set figures [run sizing/transfer.sp $corner $name -figures points -lines [list ".param drain_v=$drain_v"]]
+    return [read_transfer [file join $root build ngspice $name transfer.txt] [dict get $figures points]]
+}
+
+# Read a transfer curve that wrdata wrote, with the point count the run printed
+proc sizing::read_transfer {path points} {
+    if {![file isfile $path]} {
+        error "no transfer curve $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set curve {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+                || ![string is double -strict [lindex $fields 1]]} {
+            error "unreadable line in $path: '$line'"
+        }
+        lappend curve $fields
+    }
+    if {[llength $curve] != int($points) || [llength $curve] < 2} {
+        error "$path holds [llength $curve] points, the run made $points"
+    }
+    return $curve
+}
+
+# Drain current at a gate voltage, linear between the points of the curve
+proc sizing::current_at {curve vgs} {
+    set first [lindex $curve 0]
+    set last [lindex $curve end]
+    if {$vgs < [lindex $first 0] || $vgs > [lindex $last 0]} {
+        error "gate voltage $vgs lies outside the transfer curve ([lindex $first 0] to [lindex $last 0] V)"
+    }
+    set low 0
+    set high [expr {[llength $curve] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $curve $middle 0] <= $vgs} { set low $middle } else { set high $middle }
+    }
+    lassign [lindex $curve $low] v0 i0
+    lassign [lindex $curve $high] v1 i1
+    return [expr {$i0 + ($i1 - $i0) * ($vgs - $v0) / ($v1 - $v0)}]
+}
+
+# Mean and fundamental drain current for a gate drive of v0 + amplitude cos(theta)
+proc sizing::drive {curve v0 amplitude} {
+    variable cycle_points
+    set pi [expr {acos(-1.0)}]
+    set mean 0.0
+    set fundamental 0.0
+    for {set k 0} {$k < $cycle_points} {incr k} {
+        set theta [expr {2 * $pi * $k / $cycle_points}]
+        set id [current_at $curve [expr {$v0 + $amplitude * cos($theta)}]]
+        set mean [expr {$mean + $id}]
+        set fundamental [expr {$fundamental + $id * cos($theta)}]
+    }
+    return [dict create mean [expr {$mean / $cycle_points}] fundamental [expr {2 * $fundamental / $cycle_points}]]
+}
+
+# Bisect an increasing function of one value for a target, between two bounds
+proc sizing::solve_for {function target low high {steps 60}} {
+    set at_low [{*}$function $low]
+    set at_high [{*}$function $high]
+    if {($at_low - $target) * ($at_high - $target) > 0} {
+        error "no solution between $low and $high: the function gives $at_low and $at_high against $target"
+    }
+    for {set k 0} {$k < $steps} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$function $middle] < $target} { set low $middle } else { set high $middle }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Transconductance at which the negative resistance falls to R1
+#
+# Only gm moves; the device's capacitances and gds stay at the bias given,
+# which is the largest regulated current, so the loss and with it the
+# result err high.
+proc sizing::critical_gm {device circuit r1} {
+    set gm [dict get $device gm]
+    return [solve_for [list apply {{device circuit gm} {
+        dict get [pierce::yin [dict replace $device gm $gm] $circuit] rneg
+    }} $device $circuit] $r1 [expr {0.01 * $gm}] $gm]
+}
+
+# Gate bias and mean current at which the fundamental sustains the amplitude
+#
+# The gate is driven by v0 + amplitude cos(theta) at a fixed drain voltage,
+# and the large-signal transconductance, fundamental over amplitude, rises
+# with v0, so v0 is bisected until it equals the critical gm.
+proc sizing::settled {curve amplitude critical_gm} {
+    set low [expr {[lindex $curve 0 0] + $amplitude}]
+    set high [expr {[lindex $curve end 0] - $amplitude}]
+    set v0 [solve_for [list apply {{curve amplitude v0} {
+        expr {[dict get [sizing::drive $curve $v0 $amplitude] fundamental] / $amplitude}
+    }} $curve $amplitude] $critical_gm $low $high]
+    set drive [drive $curve $v0 $amplitude]
+    return [dict create v0 $v0 current [dict get $drive mean] fundamental [dict get $drive fundamental]]
+}
+
+# Cells with a copy of gm_core whose R_B is drawn longer by a factor
+proc sizing::stretched_bias {factor} {
+    variable root
+    variable cells
+    set source [file join $root cells gm_core.spice]
+    set handle [open $source r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set found 0
+    set lines [lmap line $lines {
+        if {[regexp {^(XRB \S+ \S+ \S+ sky130_fd_pr__res_xhigh_po_0p35 l=)(\S+)$} $line -> head length]} {
+            incr found
+            set line $head[format %.3f [expr {$length * $factor}]]
+        }
+        set line
+    }]
+    if {$found != 1} {
+        error "$source holds $found R_B lines, not one"
+    }
+    set folder [file join $root build sizing]
+    file mkdir $folder
+    set copy [file join $folder gm_core_rb.spice]
+    set handle [open $copy w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return [lmap cell $cells {expr {$cell eq "cells/gm_core.spice" ? $copy : $cell}}]
 }

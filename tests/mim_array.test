@@ -85,7 +85,7 @@ proc mim_array_test::emitted {} {
 set mim_array_test::small {
     unit_w 12.5 unit_l 8 units 5 columns 3
     bits {0.1 0.2 0.4} switch_w 3 switch_l 0.35
-    holder_segments 3 holder_length 7
+    holder_length 7
     top xo trim t vss gnd
 }
 
@@ -111,13 +111,13 @@ test mim_array-1.4 {a bit list that is not numbers is rejected} -body {
     }
 } -match glob -result {{mim_array: bit capacitance (pF) must be a number, not "big"} {* not "0x10"} {* not "NaN"}}
 
-test mim_array-1.5 {a switch width below two fingers of 0.42 um is rejected} -body {
-    mim_array::check {switch_w 0.8}
-} -returnCodes error -match glob -result {mim_array: switch_w is 0.8, below its least value 0.84}
+test mim_array-1.5 {a switch width below one finger of 0.42 um is rejected} -body {
+    mim_array::check {switch_w 0.4}
+} -returnCodes error -match glob -result {mim_array: switch_w is 0.4, below its least value 0.42}
 
 test mim_array-1.6 {the least switch width is accepted} -body {
-    dict get [mim_array::check {switch_w 0.84}] switch_w
-} -result 0.84
+    dict get [mim_array::check {switch_w 0.42}] switch_w
+} -result 0.42
 
 test mim_array-1.7 {an empty bit list is rejected} -body {
     mim_array::check {bits {}}
@@ -132,7 +132,7 @@ test mim_array-1.9 {a unit over 30 um is rejected} -body {
 } -returnCodes error -match glob -result {mim_array: unit_l is 30.5, above its greatest value 30}
 
 test mim_array-1.10 {a port named like an inner net is rejected} -body {
-    lmap top {bottom2 RH1_3 vss} {
+    lmap top {bottom2 BOTTOM1 vss} {
         catch {mim_array::check [list top $top]} message
         set message
     }
@@ -141,6 +141,19 @@ test mim_array-1.10 {a port named like an inner net is rejected} -body {
 test mim_array-1.11 {a switch length below 0.3 um is rejected} -body {
     mim_array::check {switch_l 0.15}
 } -returnCodes error -match glob -result {mim_array: switch_l is 0.15, below its least value 0.3}
+
+test mim_array-1.12 {a largest switch over one 100 um finger is rejected} -body {
+    mim_array::check {bits {0.2 1.6} switch_w 13}
+} -returnCodes error -match glob -result {mim_array: the largest bit's switch would be 104.0 um wide, above *}
+
+test mim_array-1.13 {a holder over 200 um is rejected, 200 um is accepted} -body {
+    catch {mim_array::check {holder_length 200.5}} message
+    list $message [dict get [mim_array::check {holder_length 200}] holder_length]
+} -result {{mim_array: holder_length is 200.5, above its greatest value 200} 200}
+
+test mim_array-1.14 {the old holder_segments parameter is rejected} -body {
+    mim_array::check {holder_segments 16}
+} -returnCodes error -match glob -result {mim_array: unknown parameter "holder_segments"*}
 
 
 # Emitted devices
@@ -167,13 +180,13 @@ test mim_array-2.4 {bit sides follow the kit's typical MIM for the default bank}
     lmap bit {0.2 0.4 0.8 1.6} { mim_array::side $bit }
 } -result {9.85 13.99 19.85 28.13}
 
-test mim_array-2.5 {one switch a bit: gate on its trim, width scaled with the bit} -body {
+test mim_array-2.5 {one single-finger switch a bit: gate on its trim, width scaled with the bit} -body {
     set switches [mim_array_test::switches [mim_array::emit m $mim_array_test::small]]
     lmap bottom {bottom0 bottom1 bottom2} {
         dict with switches $bottom {}
         list $bottom $gate $source $fingers [format %.2f $w] $l
     }
-} -result {{bottom0 t0 gnd 2 3.00 0.35} {bottom1 t1 gnd 4 6.00 0.35} {bottom2 t2 gnd 8 12.00 0.35}}
+} -result {{bottom0 t0 gnd 1 3.00 0.35} {bottom1 t1 gnd 1 6.00 0.35} {bottom2 t2 gnd 1 12.00 0.35}}
 
 test mim_array-2.6 {unequal bits in both orders get the same switch for the same bit} -body {
     lmap bits {{0.1 0.4} {0.4 0.1}} {
@@ -182,21 +195,36 @@ test mim_array-2.6 {unequal bits in both orders get the same switch for the same
     }
 } -result {{2.0 8.0} {8.0 2.0}}
 
-test mim_array-2.7 {one holder a bit: its segments run from the bottom plate to vss} -body {
+test mim_array-2.7 {one holder a bit: one body of holder_length from the bottom plate to vss} -body {
     set netlist [mim_array::emit m $mim_array_test::small]
+    set holders [lsearch -all -inline -glob [mim_array_test::devices $netlist] *res_xhigh*]
     lmap bottom {bottom0 bottom1 bottom2} {
         set path [mim_array_test::chain $netlist $bottom]
-        list [lindex $path end] [expr {[llength $path] - 1}]
+        set line [lsearch -inline -index 1 $holders $bottom]
+        list [lindex $path end] [expr {[llength $path] - 1}] [lindex $line end]
     }
-} -result {{gnd 3} {gnd 3} {gnd 3}}
+} -result {{gnd 1 l=7} {gnd 1 l=7} {gnd 1 l=7}}
 
 test mim_array-2.8 {device count per model follows the parameters} -body {
     mim_array_test::models [mim_array::emit m $mim_array_test::small]
-} -result {sky130_fd_pr__cap_mim_m3_1 8 sky130_fd_pr__nfet_01v8 14 sky130_fd_pr__res_xhigh_po_0p35 9}
+} -result {sky130_fd_pr__cap_mim_m3_1 8 sky130_fd_pr__nfet_01v8 3 sky130_fd_pr__res_xhigh_po_0p35 3}
 
 test mim_array-2.9 {extent of the array does not depend on labels} -body {
     expr {[mim_array::extent {labels 0}] eq [mim_array::extent {labels 1}]}
 } -result 1
+
+test mim_array-2.10 {a switch scales with its bit when the ratio is not a whole number} -body {
+    set switches [mim_array_test::switches [mim_array::emit m {bits {0.1 0.25 0.15} switch_w 2}]]
+    lmap bottom {bottom0 bottom1 bottom2} { format %.2f [dict get $switches $bottom w] }
+} -result {2.00 5.00 3.00}
+
+test mim_array-2.11 {holders stand side by side left of the MIM grid and within its height} -body {
+    set plan [mim_array::plan [mim_array::check {holder_length 108}]]
+    lassign [dict get $plan ring_box] - - ring_right ring_top
+    lassign [dict get $plan fixed_plate] plate_left - - plate_top
+    set columns [lsort -unique [lmap origin [dict get $plan holder_origins] {lindex $origin 0}]]
+    list [expr {$ring_right < $plate_left}] [expr {$ring_top <= $plate_top}] [llength $columns]
+} -result {1 1 4}
 
 
 # Layout in Magic
@@ -212,7 +240,7 @@ test mim_array-3.2 {extracted devices per model equal the emitted ones} -body {
         error "extracted $extracted, emitted $emitted"
     }
     set extracted
-} -result {sky130_fd_pr__cap_mim_m3_1 5 sky130_fd_pr__nfet_01v8 6 sky130_fd_pr__res_xhigh_po_0p35 8}
+} -result {sky130_fd_pr__cap_mim_m3_1 5 sky130_fd_pr__nfet_01v8 2 sky130_fd_pr__res_xhigh_po_0p35 2}
 
 test mim_array-3.3 {extracted MIM sizes equal the emitted ones} -body {
     set size {apply {{netlist} {

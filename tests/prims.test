@@ -133,6 +133,10 @@ set prims_test::rows_draw [list apply {{nmos pmos} {
     guard_ring::draw [list type ntap inner [layout::grow $box 0.4] contents $box]
 }} $prims_test::nmos_row $prims_test::pmos_row]
 set prims_test::resistor_row {segments 3 length 10 a a b b bulk vss labels 1}
+set prims_test::single_row {
+    type nfet w 3 l 0.3 fingers 1 pattern {S} drains {S d}
+    gate g source vss bulk vss dummies 0 ring 1 labels 1
+}
 
 
 # Missing and garbled parameters
@@ -231,6 +235,21 @@ test prims-1.18 {interdigitate rejects a count of zero} -body {
     assemble::interdigitate {A 0 B 4}
 } -returnCodes error -match glob -result {interdigitate: count of A is 0, below its least value 1}
 
+test prims-1.19 {mirror rejects one finger with two units or with dummies} -body {
+    lmap parameters {
+        {fingers 1 pattern {A B} drains {A da B db} dummies 0}
+        {fingers 1 pattern {A} drains {A da} dummies 1}
+        {fingers 1 pattern {A A} drains {A da} dummies 0}
+    } {
+        catch {mirror::check $parameters} message
+        string match {mirror: fingers is 1; *exactly one unit and no dummies} $message
+    }
+} -result {1 1 1}
+
+test prims-1.20 {mirror accepts one finger in a row of one unit without dummies} -body {
+    dict get [mirror::check $prims_test::single_row] fingers
+} -result 1
+
 
 # Emitted devices
 
@@ -287,6 +306,10 @@ test prims-2.11 {resistor chain never passes a port twice} -body {
     llength [lsort -unique $path]
 } -result 5
 
+test prims-2.12 {a single-finger row emits one device: drain, gate, source, bulk} -body {
+    prims_test::devices [mirror::emit m $prims_test::single_row]
+} -result {{XS1 d g vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3}}
+
 
 # Interdigitated and symmetric patterns
 
@@ -331,6 +354,10 @@ test prims-3.8 {interdigitate {P 2 Q 2 R 4 B 6} is symmetric} -body {
     expr {$pattern eq [lreverse $pattern]}
 } -result 1
 
+test prims-3.9 {a single-finger row has a source stripe, then its drain} -body {
+    prims_test::unit_stripes $prims_test::single_row
+} -result {{s S}}
+
 
 # Layout in Magic
 
@@ -368,5 +395,20 @@ test prims-4.6 {extracted resistor segments equal the emitted ones} -body {
     set run [prims_test::layout resistor_row [list resistor::draw $prims_test::resistor_row]]
     list [prims_test::models [dict get $run spice]] [prims_test::models [resistor::emit r $prims_test::resistor_row]]
 } -result {{sky130_fd_pr__res_xhigh_po_0p35 3} {sky130_fd_pr__res_xhigh_po_0p35 3}}
+
+test prims-4.7 {single-finger row passes DRC} -body {
+    dict get [prims_test::layout single_row [list mirror::draw $prims_test::single_row]] drc
+} -result 0
+
+test prims-4.8 {single-finger row extracts one device of the emitted w and l on its nets} -body {
+    set run [prims_test::layout single_row [list mirror::draw $prims_test::single_row]]
+    set devices [prims_test::devices [dict get $run spice]]
+    set emitted [prims_test::sizes [mirror::emit m $prims_test::single_row]]
+    set extracted [prims_test::sizes [dict get $run spice]]
+    if {$extracted ne $emitted} {
+        error "extracted $extracted, emitted $emitted"
+    }
+    list [llength $devices] [lsort [lrange [lindex $devices 0] 1 4]] $extracted
+} -result {1 {d g vss vss} {{sky130_fd_pr__nfet_01v8 w=3 l=0.3}}}
 
 cleanupTests

@@ -66,8 +66,6 @@ test sizing-boost-tt {both benches see the boost at the rail} -body {
     list [expr {[dict get $sizing_test::yin boost_pct] > 90}] [expr {[dict get $sizing_test::loop boost_pct] > 90}]
 } -result {1 1}
 
-cleanupTests
-
 # Array capacitance against the area of its MIM devices
 test sizing-arrays-tt {C_XI at code 15 and code 0 against 2 fF/um^2 times the MIM area} -body {
     set arrays [sizing::arrays tt]
@@ -112,3 +110,71 @@ test sizing-envelope-step {closed-loop time constant against the tail of a time-
     puts [format "  K %.0f 1/s: model tau %.2f us, step response tail %.2f us" $k [expr {1e6 * [dict get $model tau]}] [expr {1e6 * $fitted}]]
     expr {abs([dict get $model tau] - $sizing::target_tau) < 1e-9 && abs($fitted / [dict get $model tau] - 1) < 0.01}
 } -result 1
+
+# Critical gm against the closed form for an ideal transconductance
+test sizing-critical-ideal {critical gm of an ideal device against the root of the closed form} -body {
+    set c1 16.5e-12
+    set c2 16.5e-12
+    set c3 2.3e-12
+    set r1 150.0
+    set circuit [pierce::circuit c_xi [expr {$c1 - 1e-12}] c_xo [expr {$c2 - 1e-12}] c0 $c3 c_pad 1e-12]
+    set found [sizing::critical_gm [pierce::ideal 5e-3] $circuit $r1]
+    set w [expr {2 * acos(-1) * 16e6}]
+    set cs [expr {$c1 * $c2 + $c3 * ($c1 + $c2)}]
+    set a [expr {$r1 * $c3 * $c3}]
+    set b [expr {$c1 * $c2}]
+    set c [expr {$r1 * $w * $w * $cs * $cs}]
+    set root [expr {($b - sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    puts [format "  critical gm: bisection %.6g S, closed form %.6g S" $found $root]
+    expr {abs($found / $root - 1) < 1e-4}
+} -result 1
+
+# Settled current against a transient of the same drive
+test sizing-settled-transient {mean and fundamental of the large-signal model against a transient at tt} -body {
+    set drain 0.65
+    set curve [sizing::transfer tt $drain]
+    set settled [sizing::settled $curve $sizing::amplitude 0.8e-3]
+    set v0 [dict get $settled v0]
+    set figures [ngspice::run [file join $sizing::root tests cases mg_drive.sp] -name sizing_test_drive \
+        -header [list {*}[corners::named tt] ".param v0=$v0 amplitude=$sizing::amplitude drain_v=$drain"] \
+        -figures {mean_ua fundamental_ua}]
+    set model_mean [expr {1e6 * [dict get $settled current]}]
+    set model_fundamental [expr {1e6 * [dict get $settled fundamental]}]
+    list [sizing_test::near "mean (uA)" $model_mean [dict get $figures mean_ua] {model transient}] \
+        [sizing_test::near "fundamental (uA)" $model_fundamental [dict get $figures fundamental_ua] {model transient}] \
+        [expr {abs($model_fundamental / $sizing::amplitude / 1e6 / 0.8e-3 - 1) < 1e-6}]
+} -result {ok ok 1}
+
+# Transfer curve reader
+test sizing-transfer-garbled {a garbled transfer curve fails} -body {
+    set name sizing_transfer_garbled
+    set folder [file join $sizing::root build ngspice $name]
+    file mkdir $folder
+    set handle [open [file join $folder transfer.txt] w]
+    puts $handle " 0.0 1e-9\n 0.1 abc"
+    close $handle
+    sizing::read_transfer [file join $folder transfer.txt] 2
+} -returnCodes error -match glob -result {unreadable line in *: ' 0.1 abc'}
+
+test sizing-transfer-missing {a missing transfer curve fails} -body {
+    sizing::read_transfer [file join $sizing::root build ngspice no_such_run transfer.txt] 2
+} -returnCodes error -match glob -result {no transfer curve *}
+
+test sizing-transfer-short {a transfer curve with fewer points than the run made fails} -body {
+    set folder [file join $sizing::root build ngspice sizing_transfer_short]
+    file mkdir $folder
+    set handle [open [file join $folder transfer.txt] w]
+    puts $handle " 0.0 1e-9\n 0.1 2e-9"
+    close $handle
+    sizing::read_transfer [file join $folder transfer.txt] 3
+} -returnCodes error -match glob -result {*holds 2 points, the run made 3}
+
+test sizing-current-outside {a gate voltage outside the curve fails} -body {
+    sizing::current_at {{0.0 0.0} {1.0 1e-3}} 1.2
+} -returnCodes error -match glob -result {gate voltage 1.2 lies outside*}
+
+test sizing-solve-bracket {a target outside the bounds fails} -body {
+    sizing::solve_for {apply {{x} {expr {2 * $x}}}} 5.0 0.0 1.0
+} -returnCodes error -match glob -result {no solution between 0.0 and 1.0*}
+
+cleanupTests

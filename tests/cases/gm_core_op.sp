@@ -5,10 +5,12 @@ gm_core operating point and supply ramp
 
 Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 Vboost boost 0 dc {vdd} pwl(0 0 100u {vdd})
-Xcore xi xo boost vdd 0 gm_core
+Vamp amp 0 0
+Vref ref 0 dc {vdd} pwl(0 0 100u {vdd})
+Xcore xi xo boost amp ref vdd 0 gm_core
 
 .control
-* Solve the operating point with the boost on, then off
+* Solve the operating point with the boost on, then off, the pair toward the regulated mirror
 foreach mode on off
   strcmp same "$mode" "off"
   if $same = 0
@@ -18,43 +20,39 @@ foreach mode on off
 
   * Sum the fingers of each group
   let i_ref = 0
-  let i_msk = 0
+  let i_tail = 0
   let k = 1
   while k le 2
     let i_ref = i_ref + @m.xcore.xmn1_{$&k}.msky130_fd_pr__nfet_01v8[id]
-    let i_msk = i_msk + @m.xcore.xmsk_{$&k}.msky130_fd_pr__nfet_01v8[id]
+    let i_tail = i_tail + @m.xcore.xmt_{$&k}.msky130_fd_pr__nfet_01v8[id]
     let k = k + 1
   end
-  let i_reg = 0
+  let i_msk = @m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id]
+  let i_out = 0
   let k = 1
-  while k le 32
-    let i_reg = i_reg + abs(@m.xcore.xmpr_{$&k}.msky130_fd_pr__pfet_01v8[id])
-    let k = k + 1
-  end
-  let i_boost = 0
-  let k = 1
-  while k le 80
-    let i_boost = i_boost + abs(@m.xcore.xmpb_{$&k}.msky130_fd_pr__pfet_01v8[id])
+  while k le 4
+    let i_out = i_out + abs(@m.xcore.xmro_{$&k}.msky130_fd_pr__pfet_01v8[id])
     let k = k + 1
   end
   let gm = 0
   let i_total = 0
   let k = 1
-  while k le 48
+  while k le 6
     let gm = gm + @m.xcore.xmg_{$&k}.msky130_fd_pr__nfet_01v8[gm]
     let i_total = i_total + @m.xcore.xmg_{$&k}.msky130_fd_pr__nfet_01v8[id]
     let k = k + 1
   end
 
   * Measure the headroom above saturation
-  let hr_reg = v(vdd) - v(xo) - abs(@m.xcore.xmpr_1.msky130_fd_pr__pfet_01v8[vdsat])
-  let hr_boost = v(vdd) - v(xcore.nb) - abs(@m.xcore.xmpb_1.msky130_fd_pr__pfet_01v8[vdsat])
+  let hr_out = v(vdd) - v(xo) - abs(@m.xcore.xmro_1.msky130_fd_pr__pfet_01v8[vdsat])
+  let hr_tail = @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vdsat]
   let hr_mn2 = @m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vdsat]
   let hr_mp1 = v(vdd) - v(xcore.n1) - abs(@m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8[vdsat])
 
   * Print the figures of this state
   let i_ref_ua = i_ref * 1e6
-  let i_reg_ua = i_reg * 1e6
+  let i_tail_ua = i_tail * 1e6
+  let i_out_ua = i_out * 1e6
   let i_total_ua = i_total * 1e6
   let gm_ms = gm * 1e3
   let gm_id = gm / i_total
@@ -62,22 +60,23 @@ foreach mode on off
   let vns = v(xcore.ns)
   let i_msk_na = i_msk * 1e9
   let i_supply_ua = -i(vdd) * 1e6
+  let r_b_kohm = v(xcore.nr) / i_ref / 1e3
   echo "i_ref_{$mode}_ua = $&i_ref_ua"
-  echo "i_reg_{$mode}_ua = $&i_reg_ua"
+  echo "i_tail_{$mode}_ua = $&i_tail_ua"
+  echo "i_out_{$mode}_ua = $&i_out_ua"
   echo "i_total_{$mode}_ua = $&i_total_ua"
   echo "gm_{$mode}_ms = $&gm_ms"
   echo "gm_id_{$mode} = $&gm_id"
   echo "vxi_{$mode}_v = $&vxi"
-  echo "hr_reg_{$mode}_v = $&hr_reg"
+  echo "hr_out_{$mode}_v = $&hr_out"
+  echo "hr_tail_{$mode}_v = $&hr_tail"
   echo "hr_mn2_{$mode}_v = $&hr_mn2"
   echo "hr_mp1_{$mode}_v = $&hr_mp1"
   echo "vns_{$mode}_v = $&vns"
   echo "i_msk_{$mode}_na = $&i_msk_na"
   echo "i_supply_{$mode}_ua = $&i_supply_ua"
+  echo "r_b_{$mode}_kohm = $&r_b_kohm"
   if $same ne 0
-    let i_boost_ua = i_boost * 1e6
-    echo "i_boost_on_ua = $&i_boost_ua"
-    echo "hr_boost_on_v = $&hr_boost"
     set reference_on = "$&i_ref"
     set msk_on = "$&i_msk"
   end

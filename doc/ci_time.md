@@ -1,25 +1,53 @@
 # CI time
 
-The whole of `.ci/run` took 279 s of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit d62cd04 beside a copy of shared/, on 2026-12-21. The budget is 45 minutes on two cores, and never more than 60.
+Sign-off simulates the extracted netlist, so the time that CI takes is set mostly by the number of device instances that each transient time point must evaluate. This page keeps the counted list of the core's devices against the caps of 100 MOS and 16 res_xhigh_po_0p35 instances for the whole extracted xo16m, the timing of one start-up-length transient, and the timed CI run. The budget for CI is 45 minutes on two cores, and never more than 60.
 
-The steps were then timed one by one in the same clone, again under `taskset -c 0,1`, starting from `make clean`.
+## Devices
 
-| step | wall time (s) |
-|---|---|
-| `make` (every GDS, the emitted netlists and reports/sizing.md, whose 21 ngspice runs take most of it) | 44 |
-| `tclsh tests/all.tcl` (176 tests, with their Magic and ngspice runs) | 66 |
-| `make guard-rings` (the guard-ring check on seven layouts) | 3 |
-| `signoff run signoff/xo16m.toml` | 164 |
+The counts of the built cells are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The rows still to come are estimates, each device a single finger or the fewest that its function allows.
 
-The sign-off log gives each check's own time. Its checks run side by side, so these times overlap and do not add up to the total.
+| part | MOS | res_xhigh_po_0p35 | source |
+|---|---|---|---|
+| gm_core: reference, start-up and fold (MN1, MSN, MN2, MSK, MF, MT, MK) | 13 | 3 (R_B, R_S in two bodies) | extracted |
+| gm_core: PMOS mirror row (MPT, MP2, MP1) | 6 | | extracted |
+| gm_core: boost switch MSW | 1 | | extracted |
+| gm_core: pair with its two dummies | 10 | | extracted |
+| gm_core: regulated mirror (MRD, MRO) | 6 | | extracted |
+| gm_core: transconductor MG | 6 | 2 (R_F in two bodies) | extracted |
+| C_XI: four trim switches and holders | 4 | 4 | extracted |
+| C_XO: four trim switches and holders | 4 | 4 | extracted |
+| built so far | 50 | 13 | |
+| detector: peak and replica followers with their sinks, the pair's reference | 6 | 1 (the mean low-pass) | estimate |
+| trip comparator | 5 | | estimate |
+| boost latch with its reset hold (two NOR2 and the hold) | 10 | | estimate |
+| power-on reset | 3 | | estimate |
+| power-down switches (reference, mirror gates, detector, R_S) | 6 | | estimate |
+| enable and boost logic | 4 | | estimate |
+| squaring buffer: replica, input stage, two inverters | 8 | 1 (the bias resistor) | estimate |
+| clock gate and ready | 6 | | estimate |
+| still to come | 48 | 2 | |
+| whole xo16m | 98 | 15 | |
 
-| check | items | time (s) |
-|---|---|---|
-| lock | 3 | 1 |
-| drc (Magic's full deck and the KLayout deck) | 8 cells | 32 |
-| lvs | 8 cells | 21 |
-| pex | 8 cells | 20 |
-| spec (yin and loop on the schematic at seven corners; the other rows are open) | 11 items | 106 |
-| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing) | 4 | 56 |
+The whole count lies within the caps of 100 and 16, with little to spare. The xo16m schematic holds six more MOS devices today (the enable inverters and two ties that hold clk and ready low), which the enable logic and the buffer replace.
 
-No transient bench runs in CI yet, so this table says nothing about the start-up and steady benches, which the plan expects to be the largest items. It is to be renewed after each change to the benches or the layout.
+## Start-up transient
+
+One start-up-length transient was run on the xo16m schematic at ss_cold on one core, with the boost on, trim code 15, the crystal in place, trapezoidal integration and the largest step given, from en rising to 1.5 ms. The deck is tests/cases/startup_cost.sp, and the command below runs it, where the argument is the largest step in seconds.
+
+```sh
+tclsh scripts/time_startup.tcl 2e-9
+```
+
+The envelope time is the first time after en rises at which the peak-to-peak of v(xi) - v(xo) over one 16 MHz period reaches 0.9 V (tcl/envelope.tcl). With the detector not yet built the boost stays on, so the amplitude grows past the settled value of the finished block. The schematic held 56 MOS and 13 res_xhigh_po_0p35 instances.
+
+| largest step (ns) | wall time (s) | time points | 0.9 V peak-to-peak after en (us) | against 1 ns |
+|---|---|---|---|---|
+| 1 | 884 | 1,540,970 | 575.8 | |
+| 2 | 493 | 814,723 | 579.7 | +0.7% |
+| 4 | 311 | 467,203 | 599.0 | +4.0% |
+
+A 2 ns step moves the 0.9 V time by less than 1% and a 4 ns step by 4%. The start-up bench may move the result by up to 5% if the row keeps three times that margin, so a 4 ns step needs a start-up time of at most 1320 us (a margin of 12%), and a 2 ns step at most about 1470 us. Note that 493 s at 2 ns already exceeds the start-up bench's budget of 8 minutes a corner, on the schematic and with about half of the final devices, so the extracted and finished block will need the 4 ns step, a shorter run after the trip, or both.
+
+## Timed CI run
+
+This section is renewed from a two-core run of .ci/run on a clean clone.
