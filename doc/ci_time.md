@@ -50,4 +50,26 @@ A 2 ns step moves the 0.9 V time by less than 1% and a 4 ns step by 4%. The star
 
 ## Timed CI run
 
-This section is renewed from a two-core run of .ci/run on a clean clone.
+The whole of `.ci/run` took 60 s of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 43d7d95 beside a copy of shared/, on 2026-12-21. It ended with SIGNOFF OPEN, every failure being on signoff/pending.
+
+The steps were then timed one by one in the same clone, again under `taskset -c 0,1`, starting from `make clean`.
+
+| step | wall time (s) |
+|---|---|
+| `make` (every GDS, the emitted netlists and reports/sizing.md) | 13 |
+| `tclsh tests/all.tcl` (222 tests, with their Magic and ngspice runs) | 30 |
+| `make guard-rings` (the guard-ring check on seven layouts) | 1 |
+| `signoff run signoff/xo16m.toml` | 36 |
+
+The sign-off log gives each check's own time. Its checks run side by side, so these times overlap and do not add up to the total.
+
+| check | items | time (s) |
+|---|---|---|
+| lock | 3 | 0 |
+| drc (Magic's full deck and the KLayout deck) | 8 cells | 12 |
+| lvs | 8 cells | 11 |
+| pex | 8 cells | 10 |
+| spec (yin and loop on the schematic at seven corners; the other rows are open) | 11 items | 14 |
+| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing) | 4 | 21 |
+
+No transient bench runs in CI yet. The start-up transient above says what the start-up bench will cost: about 5 to 8 minutes a corner on one core on the schematic, so seven corners and the no_boost rerun will dominate CI once the bench lands.

@@ -143,7 +143,7 @@ tests/gm_core_steer.test sweeps the pair's differential input, vd = amp - ref, f
 | ss_cold | 181 | 23 | 158 | 83 |
 | ff_hot | 592 | 71 | 524 | 50 |
 
-The pair's tail needs headroom (xo16m design review, DR16). The same test scans the common mode at ss, -40 C. The tail stays saturated and the pair steers fully from 0.75 V to at least 1.10 V, the top of the scan, and at 0.70 V the tail leaves saturation. The upper end is set by the regulated diode, which sits near 0.42 V at ss, -40 C because the PMOS threshold is near 1 V there, so device A needs its source below about 0.3 V. The detector must therefore place the pair's gates between 0.75 V and about 1.1 V at ss, -40 C, 1.62 V.
+The pair's tail needs headroom (xo16m design review, DR16). The same test scans the common mode at ss, -40 C. The tail stays saturated and the pair steers fully from 0.75 V to at least 1.10 V, the top of the scan, and at 0.70 V the tail leaves saturation. The scan does not show the upper end of the pair's gain. Device A stays saturated only while its gate lies less than a threshold (about 0.6 V at -40 C) above its drain, the regulated diode, which sits near 0.42 V at ss, -40 C because the PMOS threshold is near 1 V there. So above about 1.0 V device A works as a switch near balance, and the pair's gain falls. The detector should therefore place the pair's gates between 0.75 V and about 1.0 V at ss, -40 C, 1.62 V.
 
 ## Tests
 
