@@ -29,7 +29,7 @@ build/spice/%.spice: cells/%.tcl $(PRIMS)
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
 # Sizing report from the schematics and the solver
-reports/sizing.md: sizing/run.tcl sizing/sizing.tcl sizing/admittance.sp sizing/arrays.sp \
+reports/sizing.md: sizing/run.tcl sizing/sizing.tcl sizing/admittance.sp sizing/arrays.sp sizing/transfer.sp sizing/gain.sp \
 		$(wildcard tcl/*.tcl) cells/gm_core.spice cells/xo16m.spice \
 		build/spice/c_xi.spice build/spice/c_xo.spice signoff/xo16m.limits.toml
 	tclsh sizing/run.tcl

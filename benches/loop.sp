@@ -25,7 +25,7 @@ Vc1 par_c1 0 {xtal_c1 * 1e15}
 Vc0 par_c0 0 {xtal_c0 * 1e12}
 
 * Start-up state: boost on, no oscillation
-.nodeset v(xdut.boost)={vdd}
+.nodeset v(xdut.boost)={vdd} v(xdut.tripped)=0
 
 .control
 op

@@ -19,7 +19,7 @@ Cclk clk 0 100f
 Iin xo xi dc 0 ac 1
 
 * Start-up state: boost on, no oscillation
-.nodeset v(xdut.boost)={vdd}
+.nodeset v(xdut.boost)={vdd} v(xdut.tripped)=0
 
 .control
 op

@@ -6,13 +6,10 @@ source [file join [file dirname [info script]] .. prims pair.tcl]
 # Sizes from doc/gm_core.md
 set pmos      {type pfet w 8 l 0.5 fingers 2 dummies 0}
 set regulated {type pfet l 0.5 fingers 2 dummies 0}
-set nref      {type nfet w 1 l 6.2 fingers 2 dummies 0}
-set fold      {type nfet l 1 fingers 2 dummies 0}
 set single    {fingers 1 dummies 0}
 set gm_row    {type nfet w 40 l 0.3 fingers 2 dummies 0}
 set gm_units  3
-set r_b {segments 1 length 7}
-set r_s {segments 2 length 67.5}
+set r_b {segments 1 length 6.6}
 set r_f {segments 2 length 67.5}
 
 # Transconductor, alone in its ring
@@ -21,32 +18,35 @@ set transconductor [list ptap [list \
 
 # Reference, fold and boost switch, bottom up
 set reference [list ptap [list \
-    [list mirror [dict merge $single {type nfet w 0.42 l 0.5 pattern {K} drains {K n2} gate ns source vss bulk vss}]] \
-    [list mirror [dict merge $nref {w 16 pattern {K} drains {K n2} gate n1 source nr bulk vss}]] \
-    [list mirror [dict merge $nref {pattern {A} drains {A n1} gate n1 source vss bulk vss}]] \
-    [list mirror [dict merge $nref {pattern {S} drains {S ns} gate n1 source vss bulk vss}]] \
-    [list mirror [dict merge $fold {w 2.5 pattern {F} drains {F nf} gate nf source vss bulk vss}]] \
-    [list mirror [dict merge $fold {w 8.75 pattern {T} drains {T tail} gate nf source vss bulk vss}]] \
-    [list mirror [dict merge $fold {w 10 pattern {K} drains {K nk} gate nf source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 0.42 l 0.5 pattern {K} drains {K pbias} gate ns source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 32 l 6.2 pattern {K} drains {K pbias} gate n1 source nr bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 2 l 6.2 pattern {A} drains {A n1} gate n1 source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 2 l 6.2 pattern {S} drains {S ns} gate n1 source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 5 l 1 pattern {F} drains {F nbias} gate nbias source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 13.5 l 1 pattern {T} drains {T tail} gate nbias source vss bulk vss}]] \
+    [list mirror [dict merge $single {type nfet w 5 l 1 pattern {K} drains {K nk} gate nbias source vss bulk vss}]] \
     [list mirror [dict merge $single {type nfet w 2 l 0.5 pattern {W} drains {W nreg} gate boost source nk bulk vss}]]]]
 
 # Pair, common centroid with a dummy at each end
 set pair [list ptap [list \
-    [list pair {type nfet w 4 l 1 fingers 2 dummies 1 pattern {ABBA}
-        drains {A nreg B vdd} gates {A ref B amp} source tail bulk vss}]]]
+    [list pair {type nfet w 4 l 0.5 fingers 2 dummies 1 pattern {ABBA}
+        drains {A nreg B nbd} gates {A ref B amp} source tail bulk vss}]]]
 
-# PMOS mirror row and the regulated mirror, in one n-well
+# PMOS mirror row, the difference and regulated mirrors and the start-up leaker,
+# in one n-well
 set pmirror [list ntap [list \
-    [list mirror [dict merge $pmos {pattern {T P Q} drains {T nf P n2 Q n1} gate n2 source vdd bulk vdd}]] \
-    [list mirror [dict merge $regulated {w 4.4 pattern {D} drains {D nreg} gate nreg source vdd bulk vdd}]] \
+    [list mirror [dict merge $single {type pfet w 0.42 l 20 pattern {L} drains {L ns} gate vss source vdd bulk vdd}]] \
+    [list mirror [dict merge $pmos {pattern {T P Q} drains {T nbias P pbias Q n1} gate pbias source vdd bulk vdd}]] \
+    [list mirror [dict merge $single {type pfet w 8.8 l 0.5 pattern {B} drains {B nbd} gate nbd source vdd bulk vdd}]] \
+    [list mirror [dict merge $single {type pfet w 8.8 l 0.5 pattern {C} drains {C nreg} gate nbd source vdd bulk vdd}]] \
+    [list mirror [dict merge $single {type pfet w 2.2 l 0.5 pattern {D} drains {D nreg} gate nreg source vdd bulk vdd}]] \
     [list mirror [dict merge $regulated {w 35 pattern {O O} drains {O xo} gate nreg source vdd bulk vdd}]]] \
     vdd]
 
 # Resistors side by side, each lifted so that the stubs of those on its left pass below its pads
 set resistors [list \
     [list resistor [dict merge $r_f {a xo b xi bulk vss prefix RF}] 0.0] \
-    [list resistor [dict merge $r_s {a vdd b ns bulk vss prefix RS}] 2.5] \
-    [list resistor [dict merge $r_b {a nr b vss bulk vss prefix RB}] 5.0]]
+    [list resistor [dict merge $r_b {a nr b vss bulk vss prefix RB}] 2.5]]
 
 # Stack blocks in a column from x, y; returns the column's box and pins
 proc column {blocks x y} {
@@ -64,7 +64,7 @@ proc column {blocks x y} {
 }
 
 # Transconductor, reference and pair on the left; resistors, then the PMOS
-# mirrors, on the right
+# rows, on the right
 lassign [column [list $transconductor $reference $pair] 0 0] left_box left_pins
 set right_x [expr {[lindex $left_box 2] + 2.0}]
 lassign [assemble::across ptap $resistors $right_x 0 0.5] resistor_box resistor_pins
@@ -72,13 +72,14 @@ lassign [column [list $pmirror] $right_x [expr {[lindex $resistor_box 3] + $asse
 set right_box [layout::union $resistor_box $mirror_box]
 
 # Buses on both sides, joined by straps below
-set shared {xo xi vss vdd nr ns nf n2 n1 nreg}
+set shared {xo xi vss nr ns nbias pbias n1 nreg nbd}
 set left_lines [assemble::bus $left_pins [list {*}$shared tail nk boost amp ref] -1.0 left]
-set right_lines [assemble::bus [list {*}$resistor_pins {*}$mirror_pins] $shared [expr {[lindex $right_box 2] + 1.0}] right]
+set right_lines [assemble::bus [list {*}$resistor_pins {*}$mirror_pins] [list {*}$shared vdd] [expr {[lindex $right_box 2] + 1.0}] right]
 assemble::straps $left_lines $right_lines $shared -0.5
 
-# Ports on the left bus
-foreach port {xi xo boost amp ref vdd vss} {
-    lassign [dict get $left_lines $port] x y0 y1
+# Ports on the buses, vdd on the right where only the PMOS rows use it
+foreach port {xi xo boost amp ref pbias nbias vss vdd} {
+    set lines [expr {$port eq "vdd" ? $right_lines : $left_lines}]
+    lassign [dict get $lines $port] x y0 y1
     layout::pin $port metal1 [expr {$x - 0.15}] [expr {$y1 - 0.6}] [expr {$x + 0.15}] $y1
 }

@@ -25,9 +25,9 @@ specification in use, minor ones could hide a fault or cost margin.
      - The detector compares the peak of xi with xi's low-passed mean through matched followers;
        the trip lies at 80% to 90% of the settled amplitude; benches take the envelope as half the
        per-cycle peak-to-peak.
-     - startup bench (amp_trip_pct, error outside 80% to 90%); a case with two bias currents in
-       both orders
-     - open
+     - startup bench (amp_trip_pct, error outside 80% to 90%); tests/detector.test (the same
+       swing read within 5 mV at xi means of 0.69 V and 0.50 V, in both orders)
+     - open (the detector case passes; the trip lies outside 80% to 90% at ss_cold and ss_hot)
    * - DR2
      - A loop pole below the crystal envelope's rate makes the loop settle in about a millisecond,
        so a short steady run reads an unregulated current; a fast-attack, slow-release detector
@@ -37,7 +37,8 @@ specification in use, minor ones could hide a fault or cost margin.
        the steady bench presets the arm and the detector and fails when unsettled.
      - envelope model in sizing/run.tcl; the steady bench's settle test; a synthetic unsettled
        envelope that must fail
-     - open
+     - covered: the model's closed-loop tau at every corner in reports/sizing.md; tests/steady.test
+       (unsettled envelope and supply fail); benches/steady.tcl settles at every corner
    * - DR3
      - A start-up run that takes the settled value from its last 50 us reports a time that is too
        short when the envelope still creeps up.
@@ -45,7 +46,7 @@ specification in use, minor ones could hide a fault or cost margin.
      - The run goes on until the envelope moves less than 0.5% over one loop time constant, at
        most 2.5 ms; no trip by 1.6 ms prints 1600.
      - tests of the start-up measurement on synthetic envelopes
-     - open
+     - covered: tests/startup.test (the slowly settling case of 81% at 1.2 ms with 0.88 ms fails)
    * - DR4
      - A boost latch set by en's edge powers up at random when en is tied high during the supply
        ramp, and an operating point with en high sits at the latch's metastable point.
@@ -54,7 +55,8 @@ specification in use, minor ones could hide a fault or cost margin.
        yin and loop set boost by .nodeset and fail when it is not at the rail.
      - poweron row (ramp bench); boost_pct in benches/yin.sp and benches/loop.sp, which end with an
        error below 90%
-     - open (the latch is not built; yin and loop check boost_pct)
+     - open (the latch is set and reset by levels, and yin and loop set boost and tripped by
+       .nodeset; the ramp bench comes with the power-down issue)
    * - DR5
      - gm follows 1/R_B, so ss, -40 C with resistors high gives about three quarters of the sizing
        gm and too little negative resistance.
@@ -152,18 +154,22 @@ specification in use, minor ones could hide a fault or cost margin.
      - The latch is held in reset, by a level, until the mean filter has caught up with xi after
        enable or power-on; the start-up bench runs at code 0 as well as 15.
      - startup bench at codes 0 and 15
-     - open (the latch is not built)
+     - covered: the latch is held in reset for 33 to 171 us (tests/cases/hold_delay.sp); the
+       start-up bench at code 0 trips at 85.8% at ff_cold and at 92.9% at ss_cold, 583 us and later
+       after en, with no false trip (doc/detector.md); en does not yet switch the bias, so xi has no
+       bias transient at enable until power-down is built
    * - RM1
      - A regulated branch that is only diverted by the pair leaves the supply carrying it (334 uA
        at ff, 125 C), and a 1:1 regulated mirror holds at most about 0.2 V peak at xi at
        ss, -40 C.
      - serious
-     - The tail is a few reference units folded through an NMOS mirror and feeds a regulated PMOS
-       mirror of gain 16, whose largest output is 163 uA at ss, -40 C. The sizing run sums the
-       settled supply at every corner.
+     - The tail is a few reference units folded through an NMOS mirror; the pair's two sides meet
+       in the diode of a regulated PMOS mirror of gain 64, whose largest output is 424 uA at
+       ss, -40 C. The sizing run sums the settled supply at every corner.
      - tests/gm_core_steer.test (supply falls at ss_cold and ff_hot); reports/sizing.md, section
        Settled supply current; the current row
-     - open (the sweep and the sum exist and pass; the current row waits for the steady bench)
+     - open (the sweep and the sum pass, and the steady bench gives at most 159 uA on the
+       schematic; the row waits for the layout and the buffer)
    * - RM2
      - The device caps could not hold the core.
      - serious
@@ -176,13 +182,14 @@ specification in use, minor ones could hide a fault or cost margin.
      - The no_boost fault targets an own row, startup_worst, at ss_cold alone; the start-up
        bench's step is chosen against a 1 ns run; a total over 60 minutes is an open item.
      - doc/ci_time.md (the step comparison and a two-core run); the no_boost fault entry
-     - open (the start-up bench and the fault are not built)
+     - open (the fault's row fails at ss_cold without the fault, so it cannot catch it yet)
    * - RM4
      - The steady bench cannot settle within its first budget of 15 s a run.
      - serious
      - The steady bench is budgeted at 2 minutes a run, preset at each corner's settled state.
      - doc/ci_time.md; the steady bench's settle test
-     - open (the steady bench is not built)
+     - covered: the steady bench runs 30 to 110 us from its preset, well within 2 minutes a run on
+       the schematic (doc/ci_time.md)
    * - RM5
      - Stopping every start-up run at 1.51 ms reports 1510 for a run that tripped and would pass.
      - serious
@@ -190,4 +197,6 @@ specification in use, minor ones could hide a fault or cost margin.
        settled, and past 2.5 ms it ends with an error.
      - tests of the start-up measurement on synthetic envelopes: settled, slowly settling, never
        tripped, tripped late
-     - open (the start-up bench is not built)
+     - covered: tests/startup.test (never tripped to 1.51 ms gives 1510, never tripped and cut short
+       fails, tripped and settled after 1.51 ms passes); benches/startup.sp stops at 1.51 ms only
+       without a trip

@@ -1,12 +1,14 @@
 gm_core and transconductor admittances for the sizing flow
 * The runner places the model lines, .temp, .param vdd and the cells after this title.
 
-* gm_core with the boost switched by the parameter boost_on, the pair toward the regulated mirror
+* gm_core with the boost switched by the parameter boost_on, its pair driven by the
+* detector at zero amplitude as in xo16m; Vamp and Vref offset the pair's gates
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd * boost_on}
-Vamp amp 0 0
-Vref ref 0 {vdd}
-Xcore xi xo boost amp ref vdd 0 gm_core
+Vamp amp det_amp 0
+Vref ref det_ref 0
+Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
+Xdet xi det_amp det_ref det_trip pbias nbias vdd 0 detector
 I1 0 xi dc 0 ac 0
 I2 0 xo dc 0 ac 0
 
@@ -28,14 +30,8 @@ echo "vxi_v = $&vxi"
 echo "vxo_v = $&vxo"
 
 * Currents of the reference, the pair's tail, the regulated output and the transconductor
-let i_ref = 0
-let i_tail = 0
-let k = 1
-while k le 2
-  let i_ref = i_ref + @m.xcore.xmn1_{$&k}.msky130_fd_pr__nfet_01v8[id]
-  let i_tail = i_tail + @m.xcore.xmt_{$&k}.msky130_fd_pr__nfet_01v8[id]
-  let k = k + 1
-end
+let i_ref = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
 let i_out = 0
 let k = 1
 while k le 4
@@ -58,8 +54,6 @@ echo "i_tail_ua = $&i_tail_ua"
 echo "i_out_ua = $&i_out_ua"
 echo "i_mg_ua = $&i_mg_ua"
 echo "i_supply_ua = $&i_supply_ua"
-let vsupply = v(vdd)
-set supply = "$&vsupply"
 
 * Bias the replica where the transconductor sits
 alter vgate dc = $&vxi
@@ -105,9 +99,9 @@ foreach name c11 c12 c21 c22 m11 m12 m21 m22
   echo "{$name}_b = $&part"
 end
 
-* Supply of the fixed branches alone, the pair steered to the rail
-alter vamp dc = $supply
-alter vref dc = 0
+* Supply of the fixed branches alone, the pair steered wholly to its B side
+alter vamp dc = 0.5
+alter vref dc = -0.5
 op
 let i_fixed_ua = -i(vdd) * 1e6
 echo "i_fixed_ua = $&i_fixed_ua"

@@ -26,15 +26,16 @@ foreach entry $corners {
     set device_off [sizing::device $off]
     set circuit_off [sizing::circuit [sizing::extras $off] $arrays $crystal 15]
     dict set row regulated [pierce::yin $device_off $circuit_off]
-    set current_slope [expr {([dict get $device gm] - [dict get $device_off gm]) \
-        / (1e-6 * ([dict get $on i_mg_ua] - [dict get $off i_mg_ua]))}]
-    dict set row slope [sizing::slope $device_off $circuit_off $current_slope]
 
     # Settled current at the planned amplitude, from the transfer curve at the boost-off bias
     set critical [sizing::critical_gm $device_off $circuit_off [dict get $crystal xtal_r1]]
     set curve [sizing::transfer $corner [dict get $off vxo_v]]
     dict set row critical $critical
     dict set row settled [sizing::settled $curve $sizing::amplitude $critical]
+
+    # Take the slope of rneg against the regulated current at the settled point
+    dict set row slope [sizing::slope [dict replace $device_off gm $critical] $circuit_off \
+        [dict get $row settled gm_slope]]
     dict set results $corner $row
 }
 
@@ -42,6 +43,11 @@ foreach entry $corners {
 # temperature coefficient at -40 C, which ngspice leaves out
 set stretch 1.177
 set slow_cells [sizing::stretched_bias $stretch]
+set handle [open [file join $sizing::root cells gm_core.spice] r]
+if {![regexp -line {^XRB .* l=(\S+)$} [read $handle] -> bias_length]} {
+    error "no R_B line in cells/gm_core.spice"
+}
+close $handle
 set kept $sizing::cells
 set sizing::cells $slow_cells
 set slow_on [sizing::admittances ss_cold 1 sizing_admittance_ss_cold_rb]
@@ -63,19 +69,25 @@ foreach corner {ss_cold tt} {
         -load [dict get $row crystal xtal_cl]]
 }
 
-# Envelope model: set the pair's gain at tt, scale it elsewhere
-set target [sizing::gain_for $sizing::target_tau]
-set tt [dict get $results tt]
-set r1 [dict get $tt crystal xtal_r1]
-set rate [expr {$r1 / (2 * [dict get $tt crystal xtal_l1])}]
-set gain_tt [expr {$target * $r1 / ($rate * $sizing::amplitude * [dict get $tt slope])}]
+# Envelope model: take the pair's gain where its output is the settled current
 foreach corner [dict keys $results] {
+    puts "sizing: pair gain at $corner"
     set row [dict get $results $corner]
-    set scale [expr {[dict get $row on i_ref_ua] / [dict get $tt on i_ref_ua] \
-        * (273.15 + [dict get $tt temp]) / (273.15 + [dict get $row temp])}]
-    dict set results $corner envelope [sizing::envelope [dict get $row slope] [dict get $row crystal] \
-        [expr {$gain_tt * $scale}]]
-    dict set results $corner gain [expr {$gain_tt * $scale}]
+    set pair [sizing::pair_gain [sizing::steering $corner] [dict get $row settled current]]
+    dict set results $corner pair $pair
+    dict set results $corner envelope [sizing::envelope [dict get $row slope] [dict get $row crystal] [dict get $pair gain]]
+}
+set tt [dict get $results tt]
+set rate [dict get $tt envelope rate]
+
+# Fit the start-up bench's approach at tt, when it has been run
+set bench_command "tclsh benches/startup.tcl -corner tt"
+set bench_file build/benches/startup_tt/run/startup.txt
+set bench_path [file join $sizing::root $bench_file]
+set bench {}
+if {[file isfile $bench_path]} {
+    puts "sizing: fitting the envelope in $bench_path"
+    set bench [sizing::approach [waveform::read $bench_path 4] [expr {[dict get [corners::lookup tt] vdd] / 2.0}]]
 }
 
 # Report
@@ -86,7 +98,7 @@ lappend out [format "The crystal's own Q is %.0f from 1/(w R1 C1) and %.0f from 
     [dict get $q q_c1] [dict get $q q_l1] [expr {[dict get $q fs] / 1e6}]] ""
 
 lappend out "## Transconductor and currents" ""
-lappend out "The transconductor's admittances come from a replica of its six fingers biased at gm_core's own operating point with the boost on. The pair is steered wholly toward the regulated mirror, as at zero amplitude, so the regulated output with the boost off is its largest, and with the boost on it is the start-up current." ""
+lappend out "The transconductor's admittances come from a replica of its six fingers biased at gm_core's own operating point with the boost on. The pair is driven by the detector at zero amplitude, as in xo16m before the crystal swings, so the regulated output with the boost off is the largest that the loop asks for, and with the boost on it is the start-up current." ""
 lappend out "| corner | I_ref (uA) | tail (uA) | largest regulated (uA) | start-up (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |"
 lappend out "|---|---|---|---|---|---|---|---|---|---|"
 foreach corner [dict keys $results] {
@@ -131,7 +143,7 @@ foreach corner [dict keys $results] {
 }
 lappend out "" [format "The least negative resistance at code 15 is %.0f ohm at %s, against the specification's %s ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here." \
     [lindex $worst 1] [lindex $worst 0] [spec::limit rneg min]] ""
-lappend out "The same run repeats ss_cold with R_B drawn [format %.1f [expr {100 * ($stretch - 1)}]]% longer in a copy of gm_core ([format %.2f [expr {7 * $stretch}]] um for 7 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives [format %.0f [dict get $slow_on i_out_ua]] uA into the transconductor and [format %.0f [dict get $slow rneg]] ohm at code 15, [expr {[dict get $slow rneg] >= [spec::limit rneg min] ? {above} : {below}}] the specification's [spec::limit rneg min] ohm." ""
+lappend out "The same run repeats ss_cold with R_B drawn [format %.1f [expr {100 * ($stretch - 1)}]]% longer in a copy of gm_core ([format %.2f [expr {$bias_length * $stretch}]] um for $bias_length um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives [format %.0f [dict get $slow_on i_out_ua]] uA into the transconductor and [format %.0f [dict get $slow rneg]] ohm at code 15, [expr {[dict get $slow rneg] >= [spec::limit rneg min] ? {above} : {below}}] the specification's [spec::limit rneg min] ohm." ""
 
 lappend out "## Regulated branch alone" ""
 lappend out "With the boost off, the regulated branch alone gives this negative resistance at code 15. It is a reported result, not a design goal." ""
@@ -143,7 +155,7 @@ foreach corner [dict keys $results] {
 }
 
 lappend out "" "## Settled supply current" ""
-lappend out [format "The regulation loop holds the amplitude at xi near %.0f mV. The critical gm is the transconductance at which the negative resistance at code 15 falls to R1, with the device's capacitances and gds kept at the largest regulated current. The settled current is the transconductor's mean current when its gate is driven by v0 + A cos(wt) at A = %.0f mV and its fundamental current over A equals the critical gm. It comes from the DC transfer curve of its six fingers at the boost-off drain voltage (sizing/transfer.sp), so the drain swing and the device's charge are left out. The class limit, the critical gm times A over two, is the least mean current that any transconductor can sustain it with. The fixed branches are the supply with the pair steered wholly to the rail: the reference's two legs, the fold's feed, the tail and R_S." \
+lappend out [format "The regulation loop holds the amplitude at xi near %.0f mV. The critical gm is the transconductance at which the negative resistance at code 15 falls to R1, with the device's capacitances and gds kept at the largest regulated current. The settled current is the transconductor's mean current when its gate is driven by v0 + A cos(wt) at A = %.0f mV and its fundamental current over A equals the critical gm. It comes from the DC transfer curve of its six fingers at the boost-off drain voltage (sizing/transfer.sp), so the drain swing and the device's charge are left out. The class limit, the critical gm times A over two, is the least mean current that any transconductor can sustain it with. The fixed branches are the supply with the pair steered wholly to its B side: the reference's two legs, the fold's feed, the tail and the start-up leaker." \
     [expr {1e3 * $sizing::amplitude}] [expr {1e3 * $sizing::amplitude}]] ""
 lappend out "| corner | critical gm (mS) | class limit (uA) | settled (uA) | largest regulated (uA) | fixed branches (uA) | settled supply (uA) |"
 lappend out "|---|---|---|---|---|---|---|"
@@ -185,15 +197,40 @@ dict for {corner split} $splits {
 }
 
 lappend out "" "## Envelope model of the regulation loop" ""
-lappend out [format "The crystal's envelope rate is R1/(2 L1) = %.0f per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI, with dgm/dI taken as the secant between the boost-off and boost-on points), takes a detected amplitude of %.0f mV at xi and a detector pole of %.0f us, and sets the pair's gain G at tt for a closed-loop time constant of %.0f us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does." \
-    $rate [expr {1e3 * $sizing::amplitude}] [expr {1e6 * $sizing::detector_tau}] [expr {1e6 * $sizing::target_tau}]] ""
-lappend out "| corner | dRn/dI (ohm/uA) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |"
-lappend out "|---|---|---|---|---|---|"
+lappend out [format "The crystal's envelope rate is R1/(2 L1) = %.0f per second. The model linearises the loop about the settled point of the section above, at a detected amplitude of %.0f mV. dRn/dI is the slope of rneg against gm at the critical gm times the slope of the large-signal gm (fundamental over A) against the mean current at a fixed amplitude. Near the class limit the large-signal gm is close to 2I/A, so the second slope is close to 2/A. Each volt of swing at xi moves amp by close to one volt, because the 0.5 pF coupling capacitor is far larger than the follower's few femtofarads." \
+    $rate [expr {1e3 * $sizing::amplitude}]] ""
+lappend out [format "G is the fall of the regulated output (the four XMRO fingers) per volt of vd = amp - ref. It comes from a DC sweep of gm_core alone at a common mode of 0.9 V with the boost off (sizing/gain.sp), as a central difference over %.0f mV either side of the vd at which the output equals the settled current of the section above. The detector pole is taken as %.0f us. The follower tracks a small change of the peak within a cycle or two, and the hold capacitor's droop of I_sink / C (0.05 to 0.18 V/us) is far faster than the envelope moves." \
+    [expr {1e3 * $sizing::gain_step}] [expr {1e6 * $sizing::detector_tau}]] ""
+lappend out "| corner | dRn/dI (ohm/uA) | vd (mV) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |"
+lappend out "|---|---|---|---|---|---|---|"
 foreach corner [dict keys $results] {
     set row [dict get $results $corner]
     set e [dict get $row envelope]
-    lappend out [format "| %s | %.2f | %.1f | %.0f | %.0f | %.2f |" $corner [expr {1e-6 * [dict get $row slope]}] \
-        [expr {1e6 * [dict get $row gain]}] [dict get $e k] [expr {1e6 * [dict get $e tau]}] [dict get $e zeta]]
+    lappend out [format "| %s | %.2f | %+.1f | %.0f | %.0f | %.1f | %.2f |" $corner [expr {1e-6 * [dict get $row slope]}] \
+        [expr {1e3 * [dict get $row pair vd]}] [expr {1e6 * [dict get $row pair gain]}] [dict get $e k] \
+        [expr {1e6 * [dict get $e tau]}] [dict get $e zeta]]
+}
+lappend out "" "The model leaves out the fall of the transconductor's large-signal gm as the amplitude grows at a fixed current, which is a second, undelayed path from the amplitude to rneg and adds damping. It also leaves out the pair's nonlinearity, because G is taken at one point, while the gain changes across the swing of vd that a large step covers. The device's capacitances and gds stay at the largest regulated current, as for the critical gm."
+
+set model_tau [dict get $tt envelope tau]
+if {$bench eq {}} {
+    lappend out "" "The start-up waveform $bench_file is missing, so the model has not been compared with the bench. Run `$bench_command` and regenerate this report."
+} else {
+    set ratio [expr {$model_tau / [dict get $bench tau]}]
+    lappend out "" [format "The start-up bench at tt (`%s`) settles at %.0f mV. The xi envelope approaches that value with a time constant of %.1f us, fitted to ln(E_settled - E) over 1 us bins from %.1f to %.1f us after the trip, while the gap falls from %.1f%% to %.1f%% of the settled value. The model gives %.1f us at tt, %.2f times the bench's." \
+        $bench_command [expr {1e3 * [dict get $bench settled]}] [expr {1e6 * [dict get $bench tau]}] \
+        [expr {1e6 * [dict get $bench from]}] [expr {1e6 * [dict get $bench to]}] \
+        [expr {100 * [dict get $bench gap_from]}] [expr {100 * [dict get $bench gap_to]}] \
+        [expr {1e6 * $model_tau}] $ratio]
+    if {$ratio > 2 || $ratio < 0.5} {
+        lappend out "The two disagree by more than a factor of two."
+    } else {
+        lappend out "The two agree within a factor of two."
+    }
+    if {abs([dict get $bench settled] / $sizing::amplitude - 1) > 0.1} {
+        lappend out [format "Note that the bench settles at %.0f mV, and the model is taken at the planned %.0f mV." \
+            [expr {1e3 * [dict get $bench settled]}] [expr {1e3 * $sizing::amplitude}]]
+    }
 }
 set clipped {}
 foreach corner [dict keys $results] {

@@ -10,7 +10,7 @@ namespace eval steer {
     # Largest rise of the supply between successive points, as a fraction of the largest
     variable rise_fraction 0.01
 
-    # Part of the sweep at each end that must hold the largest and the least
+    # Part of the sweep at its start that must hold the largest
     variable end_fraction 0.1
 }
 
@@ -108,13 +108,12 @@ proc steer::judge {rows} {
     # Apply the bounds in turn
     set span [expr {[lindex $rows end 0] - [lindex $rows 0 0]}]
     set near_start [expr {[lindex $rows 0 0] + $end_fraction * $span}]
-    set near_end [expr {[lindex $rows end 0] - $end_fraction * $span}]
     if {[lindex $rows $high 0] > $near_start} {
         set reason [format "largest supply %.4g A at vd = %.4g V, not within the first %g%% of the sweep" \
             $largest [lindex $rows $high 0] [expr {100 * $end_fraction}]]
-    } elseif {[lindex $rows $low 0] < $near_end} {
-        set reason [format "least supply %.4g A at vd = %.4g V, not within the last %g%% of the sweep" \
-            $least [lindex $rows $low 0] [expr {100 * $end_fraction}]]
+    } elseif {[lindex $rows end 1] - $least > $rise_fraction * $largest} {
+        set reason [format "supply at the positive end %.4g A, more than %g of the largest above the least %.4g A" \
+            [lindex $rows end 1] $rise_fraction $least]
     } elseif {$largest - $least < $fall_fraction * $output} {
         set reason [format "supply falls %.4g A, less than %g of the regulated output %.4g A" \
             [expr {$largest - $least}] $fall_fraction $output]

@@ -10,8 +10,8 @@ namespace eval gm_core_test {
 
     # Hand calculation with the boost on, from the design note
     variable hand {
-        tt      {i_ref_on_ua 5.12 gm_on_ms 11.1}
-        ss_cold {i_ref_on_ua 2.85 gm_on_ms 7.8}
+        tt      {i_ref_on_ua 5.79 gm_on_ms 20.4}
+        ss_cold {i_ref_on_ua 3.23 gm_on_ms 15.5}
     }
 }
 source [file join $gm_core_test::root tcl corners.tcl]

@@ -44,6 +44,9 @@ set steer_test::shapes {
     diverted {vd {set s [expr {(1 - tanh($vd / 0.05)) / 2}]; list 150e-6 [expr {200e-6 * $s}]}}
     fall_79  {vd {set s [expr {(0.3 - $vd) / 0.6}]; list [expr {50e-6 + 0.79 * 100e-6 * $s}] [expr {100e-6 * $s}]}}
     fall_81  {vd {set s [expr {(0.3 - $vd) / 0.6}]; list [expr {50e-6 + 0.81 * 100e-6 * $s}] [expr {100e-6 * $s}]}}
+    plateau  {vd {set s [expr {$vd < 0 ? -$vd / 0.3 : 0.0}]; list [expr {20e-6 + 400e-6 * $s}] [expr {400e-6 * $s}]}}
+    creep_11 {vd {set s [expr {$vd < 0 ? -$vd / 0.3 : 0.0}]; list [expr {20e-6 + 400e-6 * $s + ($vd > 0 ? 0.011 * 420e-6 * $vd / 0.3 : 0)}] [expr {400e-6 * $s}]}}
+    creep_09 {vd {set s [expr {$vd < 0 ? -$vd / 0.3 : 0.0}]; list [expr {20e-6 + 400e-6 * $s + ($vd > 0 ? 0.009 * 420e-6 * $vd / 0.3 : 0)}] [expr {400e-6 * $s}]}}
 }
 
 # Good sweeps and the same values reversed against vd
@@ -109,6 +112,21 @@ foreach {name percent verdict} {rise_1.1 1.1 fail rise_0.9 0.9 pass} {
 }
 
 # Damaged files
+# A plateau once the difference mirror has taken the whole output away
+test steer-plateau {a supply that falls to a flat least at balance passes} -body {
+    steer_test::verdict plateau [steer::read_sweep [steer_test::write plateau.txt [dict get $steer_test::shapes plateau]]]
+} -result pass
+
+test steer-creep-past {a supply that creeps up by 1.1% of the largest after its least fails} -body {
+    set result [steer::judge [steer::read_sweep [steer_test::write creep.txt [dict get $steer_test::shapes creep_11]]]]
+    puts "  creep 1.1%: [dict get $result reason]"
+    list [dict get $result verdict] [string match "supply at the positive end*" [dict get $result reason]]
+} -result {fail 1}
+
+test steer-creep-inside {a supply that creeps up by 0.9% of the largest after its least passes} -body {
+    steer_test::verdict creep_09 [steer::read_sweep [steer_test::write creep.txt [dict get $steer_test::shapes creep_09]]]
+} -result pass
+
 test steer-missing-file {a missing file is an error} -body {
     steer::read_sweep [file join [temporaryDirectory] no_such_sweep.txt]
 } -returnCodes error -match glob -result {no sweep file *}

@@ -7,7 +7,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 Vboost boost 0 dc {vdd} pwl(0 0 100u {vdd})
 Vamp amp 0 0
 Vref ref 0 dc {vdd} pwl(0 0 100u {vdd})
-Xcore xi xo boost amp ref vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
 
 .control
 * Solve the operating point with the boost on, then off, the pair toward the regulated mirror
@@ -19,14 +19,8 @@ foreach mode on off
   op
 
   * Sum the fingers of each group
-  let i_ref = 0
-  let i_tail = 0
-  let k = 1
-  while k le 2
-    let i_ref = i_ref + @m.xcore.xmn1_{$&k}.msky130_fd_pr__nfet_01v8[id]
-    let i_tail = i_tail + @m.xcore.xmt_{$&k}.msky130_fd_pr__nfet_01v8[id]
-    let k = k + 1
-  end
+  let i_ref = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let i_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
   let i_msk = @m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id]
   let i_out = 0
   let k = 1
@@ -45,8 +39,8 @@ foreach mode on off
 
   * Measure the headroom above saturation
   let hr_out = v(vdd) - v(xo) - abs(@m.xcore.xmro_1.msky130_fd_pr__pfet_01v8[vdsat])
-  let hr_tail = @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vdsat]
-  let hr_mn2 = @m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmn2_1.msky130_fd_pr__nfet_01v8[vdsat]
+  let hr_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+  let hr_mn2 = @m.xcore.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
   let hr_mp1 = v(vdd) - v(xcore.n1) - abs(@m.xcore.xmp1_1.msky130_fd_pr__pfet_01v8[vdsat])
 
   * Print the figures of this state
@@ -83,9 +77,9 @@ foreach mode on off
 end
 
 * Ramp the supply from zero with the boost tied to it
-save all @m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmn1_2.msky130_fd_pr__nfet_01v8[id]
+save all @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 0.5u 200u
-let i_ramp = @m.xcore.xmn1_1.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xmn1_2.msky130_fd_pr__nfet_01v8[id]
+let i_ramp = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 let threshold = 0.9 * $reference_on
 meas tran t_ref when i_ramp = $&threshold rise = 1
 let last = length(i_ramp) - 1

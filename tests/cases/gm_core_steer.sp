@@ -14,7 +14,7 @@ Vcm cm 0 dc {cm}
 Vd vd 0 dc 0
 Eamp amp cm vd 0 0.5
 Eref ref cm vd 0 -0.5
-Xcore xi xo boost amp ref vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
 
 .control
 * Take the common mode from the header, if it set one
@@ -25,7 +25,7 @@ end
 * Sweep the difference amp - ref
 save all @m.xcore.xmro_1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmro_2.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmro_3.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmro_4.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 dc vd -0.3 0.3 0.01
 
 * Sum the output fingers
@@ -37,7 +37,7 @@ while k le 4
   let k = k + 1
 end
 let v_tail = v(xcore.tail)
-let hr_tail = @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt_1.msky130_fd_pr__nfet_01v8[vdsat]
+let hr_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Write the sweep and report its size and common mode
 set wr_singlescale

@@ -1,0 +1,84 @@
+xo16m start-up from enable
+* benches/startup.tcl places the corner's models and parameters, the cells and max_step
+* after this title.
+
+* Supply, enable and trim code (trim[k] is bit k of trim_code)
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+Vt0 trim[0] 0 {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
+Vt1 trim[1] 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vt2 trim[2] 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+Vt3 trim[3] 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+Xdut xi xo en trim[3] trim[2] trim[1] trim[0] clk ready vdd 0 xo16m
+
+* Pads, board and clock load
+Cpi xi 0 1p
+Cpo xo 0 1p
+Cclk clk 0 100f
+
+* Crystal
+Rx1 xi xm1 {xtal_r1}
+Lx1 xm1 xm2 {xtal_l1}
+Cx1 xm2 xo {xtal_c1}
+Cx0 xi xo {xtal_c0}
+
+* Trapezoidal integration, because Gear damps the crystal
+.options method=trap
+.tran {max_step} 2.5m 0 {max_step}
+.save v(xi) v(xdut.tripped) i(vdd)
+
+.control
+set wr_singlescale
+* Run in 20 us steps from the operating point with en low
+let step = 20e-6
+let vdd_half = @vdd[dc] / 2
+let window = 150e-6
+let tripped_at = 0
+let now = 20e-6
+stop when time > 20u
+run
+let done = 0
+while done = 0
+  let now = time[length(time) - 1]
+  let level = v(xdut.tripped)[length(time) - 1]
+  if tripped_at = 0
+    if level > vdd_half
+      let tripped_at = now
+    end
+  end
+
+  * Stop at 1.51 ms after en without a trip, once settled after one, or at 2.5 ms
+  if tripped_at = 0
+    if now > 1.511e-3
+      let done = 1
+    end
+  else
+    if now > tripped_at + window + 4e-6
+      let late_from = now - 2e-6
+      let early_to = now - window
+      let early_from = early_to - 2e-6
+      meas tran late_swing pp v(xi) from=$&late_from to=$&now
+      meas tran early_swing pp v(xi) from=$&early_from to=$&early_to
+      if abs(late_swing / early_swing - 1) < 0.003
+        let done = 1
+      end
+    end
+  end
+  if now > 2.499e-3
+    let done = 1
+  end
+  if done = 0
+    let next = now + step
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+
+* Write the waveform for the measurement
+let supply = -i(vdd)
+wrdata startup.txt v(xi) v(xdut.tripped) supply
+let points = length(time)
+echo "points = $&points"
+.endc
+.end

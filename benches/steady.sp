@@ -1,0 +1,83 @@
+xo16m settled oscillation from a preset
+* benches/steady.tcl places the corner's models and parameters, the cells and the preset
+* parameters kick_charge and peak_preset after this title.
+
+* Supply, enable and trim code (trim[k] is bit k of trim_code)
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vt0 trim[0] 0 {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
+Vt1 trim[1] 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vt2 trim[2] 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+Vt3 trim[3] 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+Xdut xi xo en trim[3] trim[2] trim[1] trim[0] clk ready vdd 0 xo16m
+
+* Pads, board and clock load
+Cpi xi 0 1p
+Cpo xo 0 1p
+Cclk clk 0 100f
+
+* Crystal, with a probe of the motional current
+Rx1 xi xm0 {xtal_r1}
+Vm xm0 xm1 0
+Lx1 xm1 xm2 {xtal_l1}
+Cx1 xm2 xo {xtal_c1}
+Cx0 xi xo {xtal_c0}
+
+* Bench-only preset: a 1 ns pulse charges the motional capacitor to the
+* expected amplitude, and the latch and peak detector start settled
+Ikick xo xm2 pulse(0 {kick_charge / 1n} 10n 0.1n 0.1n 1n 1)
+.ic v(xdut.amp)={peak_preset} v(xdut.tripped)={vdd} v(xdut.xlatch.tripped_b)=0 v(xdut.boost)=0
++ v(xdut.xlatch.hc)={vdd} v(xdut.xlatch.hold)=0
+
+* Trapezoidal integration, because Gear damps the crystal
+.options method=trap
+.tran {max_step} 400u 0 {max_step}
+.save v(xi) i(vdd) i(vm)
+
+.control
+set wr_singlescale
+* Run in 10 us steps until the swing and the supply each move less than 0.4% over 20 us
+let step = 10e-6
+let span = 20e-6
+stop when time > 30u
+run
+let done = 0
+while done = 0
+  let now = time[length(time) - 1]
+  let late_from = now - 2e-6
+  let early_to = now - span
+  let early_from = early_to - 2e-6
+  meas tran late_mean avg v(xi) from=$&late_from to=$&now
+  meas tran late_rms rms v(xi) from=$&late_from to=$&now
+  meas tran early_mean avg v(xi) from=$&early_from to=$&early_to
+  meas tran early_rms rms v(xi) from=$&early_from to=$&early_to
+  meas tran late_supply avg i(vdd) from=$&late_from to=$&now
+  meas tran early_supply avg i(vdd) from=$&early_from to=$&early_to
+  let late_swing = sqrt(late_rms^2 - late_mean^2)
+  let early_swing = sqrt(early_rms^2 - early_mean^2)
+  let swing_moved = abs(late_swing / early_swing - 1)
+  let supply_moved = abs(late_supply / early_supply - 1)
+  if swing_moved < 0.004
+    if supply_moved < 0.004
+      let done = 1
+    end
+  end
+  if now > 399e-6
+    let done = 1
+  end
+  if done = 0
+    let next = now + step
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+
+* Write the waveform for the measurement
+let supply = -i(vdd)
+let motional = i(vm)
+wrdata steady.txt v(xi) supply motional
+let points = length(time)
+echo "points = $&points"
+.endc
+.end

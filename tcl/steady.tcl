@@ -1,0 +1,137 @@
+# Steady oscillation measurement
+
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+namespace eval steady {
+    variable defaults {
+        span 20e-6
+        average 2e-6
+        tolerance 0.005
+        period 62.5e-9
+    }
+    variable positive {span average tolerance period r1}
+    variable least_cycles 100
+}
+
+# Measure a settled run from rows of time, v(xi), supply current and motional current
+proc steady::measure {rows options} {
+    variable defaults
+    variable positive
+    variable least_cycles
+    set options [waveform::options $options $defaults r1 $positive]
+    dict with options {}
+    if {![llength $rows] || [llength [lindex $rows 0]] != 4} {
+        error "steady rows must hold time, v(xi), supply current and motional current"
+    }
+
+    # Cut the run into whole cycles from its first sample
+    set start [lindex $rows 0 0]
+    set envelopes [waveform::cycles $rows 1 $start $period]
+    set count [llength $envelopes]
+    set span_cycles [waveform::periods $span $period]
+    set average_cycles [waveform::periods $average $period]
+    if {$count < $span_cycles + $average_cycles} {
+        error [format "the run holds %d whole cycles, and settling is judged over %d" \
+            $count [expr {$span_cycles + $average_cycles}]]
+    }
+    set end [expr {$start + $count * $period}]
+    set from [expr {$end - $span_cycles * $period}]
+    set average_time [expr {$average_cycles * $period}]
+
+    # Compare both ends of the span for the envelope and the supply
+    lassign [waveform::ends $envelopes $span_cycles $average_cycles] envelope_early envelope_late
+    set supply_early [waveform::mean $rows 2 [expr {$from - $average_time}] $from]
+    set supply_late [waveform::mean $rows 2 [expr {$end - $average_time}] $end]
+    if {$envelope_late <= 0} {
+        error "xi does not swing at the end of the run"
+    }
+    if {$supply_late <= 0} {
+        error [format "the supply current at the end of the run is %.4g uA, and must flow into\
+            the block" [expr {$supply_late * 1e6}]]
+    }
+    set unsettled {}
+    foreach {name early late scale unit} [list \
+            "the xi envelope" $envelope_early $envelope_late 1e3 mV \
+            "the supply current" $supply_early $supply_late 1e6 uA] {
+        set movement [expr {abs($late - $early) / $late}]
+        if {$movement >= $tolerance} {
+            lappend unsettled [format "%s moved %.3g%% (%.5g %s to %.5g %s)" $name \
+                [expr {100 * $movement}] [expr {$early * $scale}] $unit [expr {$late * $scale}] $unit]
+        }
+    }
+    if {[llength $unsettled]} {
+        error [format "the run has not settled: %s over the last %.6g us, against a tolerance\
+            of %.3g%%" [join $unsettled " and "] [expr {$span * 1e6}] [expr {100 * $tolerance}]]
+    }
+
+    # Count the rising crossings of xi through its mean over the span
+    set level [waveform::mean $rows 1 $from $end]
+    set crossings [waveform::rising $rows 1 $level $from $end]
+    set cycles [expr {[llength $crossings] - 1}]
+    if {$cycles < $least_cycles} {
+        error [format "xi rises through its mean %d times over the last %.6g us, and the\
+            frequency needs at least %d cycles" [llength $crossings] [expr {$span * 1e6}] $least_cycles]
+    }
+
+    # Refuse crossings closer than half a period, which a glitch on xi would add
+    set previous ""
+    foreach crossing $crossings {
+        if {$previous ne "" && $crossing - $previous < 0.5 * $period} {
+            error [format "xi rises through its mean twice within half a period near %.6g us" \
+                [expr {$crossing * 1e6}]]
+        }
+        set previous $crossing
+    }
+    set frequency [expr {$cycles / ([lindex $crossings end] - [lindex $crossings 0])}]
+
+    # Square the motional current from the sample before the span
+    set first [expr {max(0, [waveform::index $rows $from] - 1)}]
+    set squares [lmap row [lrange $rows $first end] {
+        list [lindex $row 0] [expr {[lindex $row 3] ** 2}]
+    }]
+
+    return [dict create \
+        i_supply_ua [expr {[waveform::mean $rows 2 $from $end] * 1e6}] \
+        amp_mv [expr {[waveform::average [lrange $envelopes end-[expr {$span_cycles - 1}] end]] * 1e3}] \
+        fosc_mhz [expr {$frequency / 1e6}] \
+        drive_uw [expr {$r1 * [waveform::mean $squares 1 $from $end] * 1e6}]]
+}
+
+proc steady::print {figures} {
+    waveform::print $figures
+}
+
+# Undo the trapezoidal rule's frequency warping at a fixed step
+#
+# With a fixed step h the rule turns an oscillation at w into one at
+# (2/h) atan(w h / 2), so a frequency measured on the waveform is mapped back
+# through (2/h) tan(w h / 2).
+proc steady::unwarp {frequency step} {
+    foreach {name value} [list frequency $frequency step $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name must be a positive number, not '$value'"
+        }
+    }
+    set half [expr {acos(-1) * $frequency * $step}]
+    if {$half >= acos(-1) / 2} {
+        error "a step of $step s cannot resolve $frequency Hz"
+    }
+    return [expr {tan($half) / (acos(-1) * $step)}]
+}
+
+# Mean time step over the last span of a run
+proc steady::mean_step {rows span} {
+    set last [lindex $rows end 0]
+    set count 0
+    set first {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $last - $span} {
+            if {$first eq {}} { set first [lindex $row 0] }
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "fewer than two samples in the last [format %g $span] s"
+    }
+    return [expr {($last - $first) / ($count - 1)}]
+}

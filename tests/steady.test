@@ -1,0 +1,205 @@
+# Steady oscillation measurement tests
+package require tcltest 2
+namespace import -force tcltest::*
+
+namespace eval steady_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1.0)}]
+    variable written {}
+
+    # Series resonance of the locked crystal at an 8 pF load
+    variable frequency 15.9976e6
+    variable r1 150.0
+    variable motional 0.6e-3
+}
+source [file join $steady_test::root tcl steady.tcl]
+
+# Write a steady run sampled every 62.5 ns / 32, which does not lock to the oscillation
+#
+# swing and supply are lambdas of the time, and halves scales the positive and
+# negative half waves. The motional current is 0.6 mA peak in quadrature with xi.
+proc steady_test::write {name args} {
+    variable pi
+    variable frequency
+    variable motional
+    variable written
+    set options [dict merge {
+        -stop 30e-6
+        -swing {{time} {expr {0.4}}}
+        -supply {{time} {expr {180e-6}}}
+        -halves {1 1}
+    } $args]
+    lassign [dict get $options -halves] positive negative
+    set step [expr {62.5e-9 / 32}]
+    set rows {}
+    for {set index 0} {$index * $step <= [dict get $options -stop]} {incr index} {
+        set time [expr {$index * $step}]
+        set phase [expr {2 * $pi * $frequency * $time}]
+        set sine [expr {sin($phase)}]
+        set swing [apply [dict get $options -swing] $time]
+        set xi [expr {0.9 + $swing * $sine * ($sine > 0 ? $positive : $negative)}]
+        set supply [expr {[apply [dict get $options -supply] $time] + 20e-6 * sin(2 * $phase)}]
+        lappend rows [list $time $xi $supply [expr {$motional * cos($phase)}]]
+    }
+    set path [file join [temporaryDirectory] $name]
+    lappend written $path
+    return [waveform::write $path $rows]
+}
+
+# Read and measure a file, then show the figures
+proc steady_test::measure {path args} {
+    variable r1
+    set figures [steady::measure [waveform::read $path 4] [dict merge [list r1 $r1] $args]]
+    puts "  [file tail $path]: [join [lmap {name value} $figures {format "%s %.9g" $name $value}] {, }]"
+    return $figures
+}
+
+# Measure and return the error, or fail when there is none
+proc steady_test::refuse {path args} {
+    variable r1
+    if {![catch {steady::measure [waveform::read $path 4] [dict merge [list r1 $r1] $args]} message]} {
+        return "no error"
+    }
+    puts "  [file tail $path]: $message"
+    return $message
+}
+
+# Compare a figure with a hand value to a relative tolerance
+proc steady_test::near {figures name expected tolerance} {
+    set actual [dict get $figures $name]
+    if {abs($actual - $expected) <= $tolerance * abs($expected)} {
+        return ""
+    }
+    return [format "%s is %.9g, expected %.9g within %.3g" $name $actual $expected $tolerance]
+}
+
+# Check every figure of a settled run against its hand value
+proc steady_test::hand {figures} {
+    variable frequency
+    variable r1
+    variable motional
+    set misses {}
+    foreach {name expected tolerance} [list \
+            i_supply_ua 180.0 0.002 \
+            amp_mv 400.0 0.006 \
+            fosc_mhz [expr {$frequency / 1e6}] 1e-5 \
+            drive_uw [expr {$r1 * $motional ** 2 / 2 * 1e6}] 0.002] {
+        lappend misses {*}[near $figures $name $expected $tolerance]
+    }
+    return $misses
+}
+
+# Settled runs
+test steady-settled "a settled sine gives the hand figures" -body {
+    set figures [steady_test::measure [steady_test::write steady_settled.txt]]
+    list [dict keys $figures] [steady_test::hand $figures]
+} -result {{i_supply_ua amp_mv fosc_mhz drive_uw} {}}
+
+foreach {name halves} {positive {1.5 0.5} negative {0.5 1.5}} {
+    test steady-halves-$name "a larger $name half wave gives the same figures" -body {
+        steady_test::hand [steady_test::measure [steady_test::write steady_$name.txt -halves $halves]]
+    } -result {}
+}
+
+# Runs that have not settled
+foreach {name sign} {rising + falling -} {
+    test steady-envelope-$name "a $name envelope is not settled" -body {
+        set path [steady_test::write steady_envelope_$name.txt -swing [list time "expr {0.4 * (1 $sign \$time / 1e-3)}"]]
+        set message [steady_test::refuse $path]
+        list [regexp {the xi envelope moved ([0-9.]+)%} $message -> moved] [expr {$moved > 1.8 && $moved < 2.2}] \
+            [string match "*supply*" $message]
+    } -result {1 1 0}
+
+    test steady-supply-$name "a $name supply current is not settled" -body {
+        set path [steady_test::write steady_supply_$name.txt -supply [list time "expr {180e-6 * (1 $sign \$time / 1e-3)}"]]
+        set message [steady_test::refuse $path]
+        list [regexp {the supply current moved ([0-9.]+)%} $message -> moved] [expr {$moved > 1.8 && $moved < 2.2}] \
+            [string match "*envelope*" $message]
+    } -result {1 1 0}
+}
+
+test steady-both "an envelope and a supply that both move are named together" -body {
+    set path [steady_test::write steady_both.txt -swing {{time} {expr {0.4 * (1 + $time / 1e-3)}}} \
+        -supply {{time} {expr {180e-6 * (1 - $time / 1e-3)}}}]
+    steady_test::refuse $path
+} -match glob -result "the run has not settled: the xi envelope moved *% * and the supply current moved *%*"
+
+# Runs that give no figure
+test steady-few-cycles "a 5 us span has too few cycles for the frequency" -body {
+    steady_test::refuse [steady_test::write steady_few.txt] span 5e-6
+} -match glob -result "xi rises through its mean * times over the last 5 us, and the frequency needs at least 100 cycles"
+
+test steady-short-run "a 15 us run is too short to judge" -body {
+    steady_test::refuse [steady_test::write steady_short_run.txt -stop 15e-6]
+} -match glob -result "the run holds * whole cycles, and settling is judged over 352"
+
+test steady-supply-sign "a supply current out of the block is an error" -body {
+    steady_test::refuse [steady_test::write steady_sign.txt -supply {{time} {expr {-180e-6}}}]
+} -match glob -result "the supply current at the end of the run is -1*uA, and must flow into the block"
+
+test steady-no-r1 "r1 must be given" -body {
+    steady::measure {{0 0.9 1e-4 0} {1e-9 0.9 1e-4 0}} {}
+} -returnCodes error -result "option r1 must be given"
+
+# Damaged files
+test steady-missing "a missing file is an error" -body {
+    steady_test::refuse [file join [temporaryDirectory] steady_no_such_file.txt]
+} -match glob -result "no waveform file *steady_no_such_file.txt"
+
+test steady-empty "an empty file is an error" -body {
+    steady_test::refuse [makeFile "\n\n" steady_empty.txt]
+} -match glob -result "no samples in *steady_empty.txt"
+
+test steady-garbled "a garbled line is an error" -body {
+    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 1e-4 0\n2e-9 0.9 1e-4 0 # end" steady_garbled.txt]
+} -match glob -result "*steady_garbled.txt:3: expected 4 columns, found 6 in '2e-9 0.9 1e-4 0 # end'"
+
+test steady-short-line "a line cut off in the last column is an error" -body {
+    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 1e-4 1.5e-" steady_short_line.txt]
+} -match glob -result "*steady_short_line.txt:2: '1.5e-' is not a number in '1e-9 0.9 1e-4 1.5e-'"
+
+test steady-nan "NaN in a column is an error" -body {
+    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 NaN 0" steady_nan.txt]
+} -match glob -result "*steady_nan.txt:2: 'NaN' is not a number *"
+
+test steady-inf "Inf in a column is an error" -body {
+    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 Inf 1e-4 0" steady_inf.txt]
+} -match glob -result "*steady_inf.txt:2: 'Inf' is not a number *"
+
+test steady-backward "a time before the previous one is an error" -body {
+    steady_test::refuse [makeFile "0 0.9 1e-4 0\n2e-9 0.9 1e-4 0\n1.5e-9 0.9 1e-4 0" steady_backward.txt]
+} -match glob -result "*steady_backward.txt:3: time 1.5e-9 is before the previous 2e-9"
+
+test steady-print "figures print as name = value lines" -body {
+    steady::print {i_supply_ua 180.25 fosc_mhz 15.99760012}
+} -output "i_supply_ua = 180.25\nfosc_mhz = 15.99760012\n"
+
+foreach path $steady_test::written {
+    file delete $path
+}
+# Frequency warping of the trapezoidal rule
+test steady-unwarp-known {15.7895 MHz seen at a 4 ns step is 16.0000 MHz, as tan(0.198416) = 0.201061 gives} -body {
+    format %.4f [expr {[steady::unwarp 15.7895e6 4e-9] / 1e6}]
+} -result 16.0000
+
+test steady-unwarp-fine {a step far below the period changes the frequency by its square, both ways} -body {
+    set coarse [expr {[steady::unwarp 16e6 1e-9] / 16e6 - 1}]
+    set fine [expr {[steady::unwarp 16e6 0.5e-9] / 16e6 - 1}]
+    list [expr {$coarse > 0}] [format %.2f [expr {$coarse / $fine}]]
+} -result {1 4.00}
+
+test steady-unwarp-bad {a step that cannot resolve the frequency, a zero step and a word fail} -body {
+    lmap arguments {{16e6 40e-9} {16e6 0} {abc 4e-9}} { catch {steady::unwarp {*}$arguments} }
+} -result {1 1 1}
+
+test steady-mean-step {the mean step over the last span} -body {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} { lappend rows [list [expr {$k * 4e-9}] 0.0] }
+    format %.3g [steady::mean_step $rows 200e-9]
+} -result 4e-09
+
+test steady-mean-step-short {a span with one sample fails} -body {
+    steady::mean_step {{0.0 0.0} {1e-6 0.0}} 0.5e-6
+} -returnCodes error -match glob -result {fewer than two samples*}
+
+cleanupTests

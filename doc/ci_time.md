@@ -4,31 +4,30 @@ Sign-off simulates the extracted netlist, so the time that CI takes is set mostl
 
 ## Devices
 
-The counts of the built cells are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The rows still to come are estimates, each device a single finger or the fewest that its function allows.
+The counts of gm_core, C_XI and C_XO are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The detector, the latch and the glue of xo16m have no layout yet, so their counts are those of the schematic cells/xo16m.spice, one instance a finger. The rows still to come are estimates, each device a single finger or the fewest that its function allows.
 
 | part | MOS | res_xhigh_po_0p35 | source |
 |---|---|---|---|
-| gm_core: reference, start-up and fold (MN1, MSN, MN2, MSK, MF, MT, MK) | 13 | 3 (R_B, R_S in two bodies) | extracted |
+| gm_core: reference and start-up (MN1, MSN, MN2, MSL, MSK) | 5 | 1 (R_B) | extracted |
 | gm_core: PMOS mirror row (MPT, MP2, MP1) | 6 | | extracted |
-| gm_core: boost switch MSW | 1 | | extracted |
+| gm_core: fold, boost sink and switch (MF, MT, MK, MSW) | 4 | | extracted |
 | gm_core: pair with its two dummies | 10 | | extracted |
-| gm_core: regulated mirror (MRD, MRO) | 6 | | extracted |
+| gm_core: difference and regulated mirrors (MBD, MBO, MRD, MRO) | 7 | | extracted |
 | gm_core: transconductor MG | 6 | 2 (R_F in two bodies) | extracted |
 | C_XI: four trim switches and holders | 4 | 4 | extracted |
 | C_XO: four trim switches and holders | 4 | 4 | extracted |
-| built so far | 50 | 13 | |
-| detector: peak and replica followers with their sinks, the pair's reference | 6 | 1 (the mean low-pass) | estimate |
-| trip comparator | 5 | | estimate |
-| boost latch with its reset hold (two NOR2 and the hold) | 10 | | estimate |
-| power-on reset | 3 | | estimate |
-| power-down switches (reference, mirror gates, detector, R_S) | 6 | | estimate |
-| enable and boost logic | 4 | | estimate |
+| detector: bias sink, three followers with their sinks | 7 | 2 (bias, coupling) | schematic |
+| trip comparator | 5 | | schematic |
+| boost latch: reset hold, two NOR2 and the boost NOR2 | 16 | | schematic |
+| enable inverter, ready buffer and the clk tie | 7 | | schematic |
+| built so far | 81 | 13 | |
 | squaring buffer: replica, input stage, two inverters | 8 | 1 (the bias resistor) | estimate |
-| clock gate and ready | 6 | | estimate |
-| still to come | 48 | 2 | |
-| whole xo16m | 98 | 15 | |
+| clock gate, less the clk tie and the ready buffer it replaces | 1 | | estimate |
+| power-down switches (reference, mirror gates, detector, leaker) | 6 | | estimate |
+| still to come | 15 | 1 | |
+| whole xo16m | 96 | 14 | |
 
-The whole count lies within the caps of 100 and 16, with little to spare. The xo16m schematic holds six more MOS devices today (the enable inverters and two ties that hold clk and ready low), which the enable logic and the buffer replace.
+The whole count lies within the caps of 100 and 16, with little to spare.
 
 ## Start-up transient
 
@@ -47,6 +46,17 @@ The envelope time is the first time after en rises at which the peak-to-peak of 
 | 4 | 311 | 467,203 | 599.0 | +4.0% |
 
 A 2 ns step moves the 0.9 V time by less than 1% and a 4 ns step by 4%. The start-up bench may move the result by up to 5% if the row keeps three times that margin, so a 4 ns step needs a start-up time of at most 1320 us (a margin of 12%), and a 2 ns step at most about 1470 us. Note that 493 s at 2 ns already exceeds the start-up bench's budget of 8 minutes a corner, on the schematic and with about half of the final devices, so the extracted and finished block will need the 4 ns step, a shorter run after the trip, or both.
+
+## Transient benches
+
+Sign-off runs the start-up bench at the seven corners and the steady bench at the seven corners and at 20 mismatch samples at tt, each run on one thread. The run times below come from the file times of each run's folder in a `signoff run signoff/xo16m.toml` on this machine, with eight runs side by side on eight cores, so they are somewhat longer than a run alone.
+
+| bench | runs | run time (s) | time points | budget a run |
+|---|---|---|---|---|
+| startup | 7 corners | 152 to 220 | 166,000 to 231,000 | 8 minutes |
+| steady | 7 corners and 20 samples | 35 to 67 | 36,000 to 80,000 | 2 minutes |
+
+Both fit their budgets on the schematic. The extracted netlist adds the wiring's capacitance and, for xo16m, its resistance, so the budgets must be measured again once xo16m is laid out.
 
 ## Timed CI run
 

@@ -6,19 +6,19 @@ The crystal's own Q is 22108 from 1/(w R1 C1) and 22108 from w L1 / R1, at its s
 
 ## Transconductor and currents
 
-The transconductor's admittances come from a replica of its six fingers biased at gm_core's own operating point with the boost on. The pair is steered wholly toward the regulated mirror, as at zero amplitude, so the regulated output with the boost off is its largest, and with the boost on it is the start-up current.
+The transconductor's admittances come from a replica of its six fingers biased at gm_core's own operating point with the boost on. The pair is driven by the detector at zero amplitude, as in xo16m before the crystal swings, so the regulated output with the boost off is the largest that the loop asks for, and with the boost on it is the start-up current.
 
 | corner | I_ref (uA) | tail (uA) | largest regulated (uA) | start-up (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.12 | 19.9 | 274.7 | 606.2 | 10.946 | 150.6 | 416 | 57.8 | 38 |
-| tt_cold | 3.83 | 15.1 | 198.0 | 444.8 | 9.843 | 128.9 | 422 | 57.8 | 37 |
-| tt_hot | 7.35 | 29.4 | 423.7 | 920.0 | 12.513 | 194.2 | 413 | 57.9 | 38 |
-| ss_cold | 3.13 | 12.6 | 162.6 | 365.8 | 8.302 | 104.5 | 416 | 55.8 | 43 |
-| ss_hot | 5.85 | 23.8 | 339.0 | 736.5 | 10.421 | 153.9 | 407 | 56.0 | 44 |
-| ff_cold | 4.90 | 19.0 | 252.7 | 565.3 | 12.061 | 164.8 | 429 | 59.8 | 32 |
-| ff_hot | 9.74 | 38.5 | 560.2 | 1212.7 | 15.561 | 255.8 | 421 | 59.9 | 32 |
+| tt | 5.10 | 14.3 | 627.8 | 929.0 | 15.223 | 212.5 | 424 | 57.8 | 38 |
+| tt_cold | 3.75 | 10.6 | 430.6 | 640.9 | 13.218 | 173.3 | 429 | 57.7 | 37 |
+| tt_hot | 7.54 | 21.0 | 981.0 | 1442.7 | 17.425 | 279.7 | 422 | 57.9 | 38 |
+| ss_cold | 2.96 | 8.1 | 328.5 | 487.7 | 10.537 | 132.3 | 422 | 55.8 | 42 |
+| ss_hot | 5.74 | 15.6 | 734.1 | 1079.2 | 13.984 | 210.4 | 414 | 55.9 | 43 |
+| ff_cold | 4.97 | 14.2 | 576.4 | 864.3 | 16.789 | 231.2 | 437 | 59.7 | 31 |
+| ff_hot | 10.44 | 29.2 | 1351.1 | 1997.6 | 21.972 | 381.3 | 430 | 59.9 | 32 |
 
-The largest start-up current into the transconductor is 1213 uA, at ff_hot, of which 560 uA is the regulated branch's largest and the rest the boost.
+The largest start-up current into the transconductor is 1998 uA, at ff_hot, of which 1351 uA is the regulated branch's largest and the rest the boost.
 
 ## Negative resistance and loaded Q
 
@@ -26,24 +26,24 @@ The load capacitors are the emitted arrays at each corner's MIM model. rneg is -
 
 | corner | code | C_XI (pF) | C_XO (pF) | rneg (ohm) | fosc (ppm from 16 MHz) | |Sv| | Q_L / Q | 1 - Q_L/Q |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 15.50 | 15.50 | 1559 | -2.9 | 12.31 | 0.745 | 25.5% |
-| tt | 0 | 12.53 | 12.53 | 1588 | +21.6 | 15.19 | 0.677 | 32.3% |
-| tt_cold | 15 | 15.50 | 15.50 | 1514 | -3.3 | 11.52 | 0.775 | 22.5% |
-| tt_cold | 0 | 12.53 | 12.53 | 1595 | +21.1 | 14.33 | 0.710 | 29.0% |
-| tt_hot | 15 | 15.50 | 15.50 | 1572 | -2.0 | 13.01 | 0.688 | 31.2% |
-| tt_hot | 0 | 12.54 | 12.54 | 1531 | +22.5 | 15.80 | 0.616 | 38.4% |
-| ss_cold | 15 | 17.41 | 17.41 | 1270 | -15.9 | 8.73 | 0.829 | 17.1% |
-| ss_cold | 0 | 14.06 | 14.06 | 1488 | +7.2 | 11.22 | 0.776 | 22.4% |
-| ss_hot | 15 | 17.41 | 17.41 | 1414 | -14.9 | 10.04 | 0.760 | 24.0% |
-| ss_hot | 0 | 14.07 | 14.07 | 1556 | +8.2 | 12.68 | 0.699 | 30.1% |
-| ff_cold | 15 | 13.69 | 13.69 | 1618 | +11.1 | 15.21 | 0.698 | 30.2% |
-| ff_cold | 0 | 11.08 | 11.08 | 1491 | +37.0 | 18.19 | 0.621 | 37.9% |
-| ff_hot | 15 | 13.69 | 13.69 | 1507 | +13.1 | 16.57 | 0.589 | 41.1% |
-| ff_hot | 0 | 11.08 | 11.08 | 1288 | +39.3 | 19.20 | 0.508 | 49.2% |
+| tt | 15 | 15.50 | 15.50 | 1606 | -2.7 | 15.04 | 0.664 | 33.6% |
+| tt | 0 | 12.53 | 12.53 | 1480 | +21.7 | 18.07 | 0.589 | 41.1% |
+| tt_cold | 15 | 15.50 | 15.50 | 1613 | -3.4 | 13.96 | 0.710 | 29.0% |
+| tt_cold | 0 | 12.53 | 12.53 | 1555 | +20.9 | 16.99 | 0.637 | 36.3% |
+| tt_hot | 15 | 15.50 | 15.50 | 1532 | -1.3 | 15.37 | 0.593 | 40.7% |
+| tt_hot | 0 | 12.54 | 12.54 | 1355 | +23.2 | 18.09 | 0.516 | 48.4% |
+| ss_cold | 15 | 17.41 | 17.41 | 1432 | -16.0 | 10.31 | 0.781 | 21.9% |
+| ss_cold | 0 | 14.06 | 14.06 | 1577 | +6.9 | 13.03 | 0.720 | 28.0% |
+| ss_hot | 15 | 17.41 | 17.41 | 1535 | -14.6 | 12.01 | 0.686 | 31.4% |
+| ss_hot | 0 | 14.07 | 14.07 | 1546 | +8.4 | 14.76 | 0.616 | 38.4% |
+| ff_cold | 15 | 13.69 | 13.69 | 1531 | +11.2 | 18.33 | 0.614 | 38.6% |
+| ff_cold | 0 | 11.08 | 11.08 | 1293 | +37.0 | 21.37 | 0.534 | 46.6% |
+| ff_hot | 15 | 13.69 | 13.69 | 1283 | +14.5 | 18.63 | 0.477 | 52.3% |
+| ff_hot | 0 | 11.08 | 11.08 | 1023 | +40.9 | 20.88 | 0.399 | 60.1% |
 
-The least negative resistance at code 15 is 1270 ohm at ss_cold, against the specification's 750 ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here.
+The least negative resistance at code 15 is 1283 ohm at ff_hot, against the specification's 750 ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here.
 
-The same run repeats ss_cold with R_B drawn 17.7% longer in a copy of gm_core (8.24 um for 7 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives 278 uA into the transconductor and 1076 ohm at code 15, above the specification's 750 ohm.
+The same run repeats ss_cold with R_B drawn 17.7% longer in a copy of gm_core (7.77 um for 6.6 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives 370 uA into the transconductor and 1257 ohm at code 15, above the specification's 750 ohm.
 
 ## Regulated branch alone
 
@@ -51,29 +51,29 @@ With the boost off, the regulated branch alone gives this negative resistance at
 
 | corner | I_MG (uA) | rneg (ohm) |
 |---|---|---|
-| tt | 274.7 | 1082 |
-| tt_cold | 198.0 | 977 |
-| tt_hot | 423.7 | 1206 |
-| ss_cold | 162.6 | 721 |
-| ss_hot | 339.0 | 912 |
-| ff_cold | 252.7 | 1294 |
-| ff_hot | 560.2 | 1485 |
+| tt | 627.8 | 1548 |
+| tt_cold | 430.6 | 1475 |
+| tt_hot | 981.0 | 1561 |
+| ss_cold | 328.5 | 1175 |
+| ss_hot | 734.1 | 1391 |
+| ff_cold | 576.4 | 1601 |
+| ff_hot | 1351.1 | 1463 |
 
 ## Settled supply current
 
-The regulation loop holds the amplitude at xi near 300 mV. The critical gm is the transconductance at which the negative resistance at code 15 falls to R1, with the device's capacitances and gds kept at the largest regulated current. The settled current is the transconductor's mean current when its gate is driven by v0 + A cos(wt) at A = 300 mV and its fundamental current over A equals the critical gm. It comes from the DC transfer curve of its six fingers at the boost-off drain voltage (sizing/transfer.sp), so the drain swing and the device's charge are left out. The class limit, the critical gm times A over two, is the least mean current that any transconductor can sustain it with. The fixed branches are the supply with the pair steered wholly to the rail: the reference's two legs, the fold's feed, the tail and R_S.
+The regulation loop holds the amplitude at xi near 300 mV. The critical gm is the transconductance at which the negative resistance at code 15 falls to R1, with the device's capacitances and gds kept at the largest regulated current. The settled current is the transconductor's mean current when its gate is driven by v0 + A cos(wt) at A = 300 mV and its fundamental current over A equals the critical gm. It comes from the DC transfer curve of its six fingers at the boost-off drain voltage (sizing/transfer.sp), so the drain swing and the device's charge are left out. The class limit, the critical gm times A over two, is the least mean current that any transconductor can sustain it with. The fixed branches are the supply with the pair steered wholly to its B side: the reference's two legs, the fold's feed, the tail and the start-up leaker.
 
 | corner | critical gm (mS) | class limit (uA) | settled (uA) | largest regulated (uA) | fixed branches (uA) | settled supply (uA) |
 |---|---|---|---|---|---|---|
-| tt | 0.783 | 118 | 128 | 275 | 37.8 | 166 |
-| tt_cold | 0.765 | 115 | 124 | 198 | 29.1 | 153 |
-| tt_hot | 0.820 | 123 | 138 | 424 | 54.0 | 192 |
-| ss_cold | 0.877 | 131 | 142 | 163 | 24.2 | 166 |
-| ss_hot | 0.922 | 138 | 155 | 339 | 43.5 | 199 |
-| ff_cold | 0.680 | 102 | 110 | 253 | 36.7 | 146 |
-| ff_hot | 0.754 | 113 | 127 | 560 | 70.8 | 197 |
+| tt | 0.924 | 139 | 152 | 628 | 33.9 | 186 |
+| tt_cold | 0.877 | 132 | 142 | 431 | 25.1 | 167 |
+| tt_hot | 1.007 | 151 | 169 | 981 | 49.8 | 219 |
+| ss_cold | 0.967 | 145 | 157 | 328 | 19.5 | 176 |
+| ss_hot | 1.067 | 160 | 180 | 734 | 37.6 | 217 |
+| ff_cold | 0.823 | 123 | 133 | 576 | 33.7 | 167 |
+| ff_hot | 1.002 | 150 | 169 | 1351 | 69.3 | 238 |
 
-The highest settled supply of gm_core is 199 uA, at ss_hot, against the specification's 250 uA for the whole block, which still has to carry the detector and the buffer.
+The highest settled supply of gm_core is 238 uA, at ff_hot, against the specification's 250 uA for the whole block, which still has to carry the detector and the buffer.
 At every corner the largest regulated current exceeds the settled current, so the loop can hold the amplitude.
 
 ## Split of C_XI against C_XO
@@ -82,21 +82,29 @@ The sweep holds CL at 8.0 pF (the two sides in series with their pads and device
 
 | corner | best C_XI (pF) | C_XO (pF) | rneg (ohm) | -G_in (uS) | rneg at the equal split (ohm) |
 |---|---|---|---|---|---|
-| ss_cold | 13.25 | 16.29 | 1468 | 256.2 | 1459 |
-| tt | 12.00 | 18.43 | 1609 | 209.9 | 1585 |
+| ss_cold | 12.25 | 17.92 | 1588 | 215.0 | 1566 |
+| tt | 9.75 | 26.43 | 1674 | 181.7 | 1576 |
 
 ## Envelope model of the regulation loop
 
-The crystal's envelope rate is R1/(2 L1) = 2273 per second. The model linearises rneg in the regulated branch's current at its full value with the boost off (dRn/dI, with dgm/dI taken as the secant between the boost-off and boost-on points), takes a detected amplitude of 300 mV at xi and a detector pole of 15 us, and sets the pair's gain G at tt for a closed-loop time constant of 65 us. Elsewhere G follows the reference current over the absolute temperature, as a pair in weak inversion does.
+The crystal's envelope rate is R1/(2 L1) = 2273 per second. The model linearises the loop about the settled point of the section above, at a detected amplitude of 300 mV. dRn/dI is the slope of rneg against gm at the critical gm times the slope of the large-signal gm (fundamental over A) against the mean current at a fixed amplitude. Near the class limit the large-signal gm is close to 2I/A, so the second slope is close to 2/A. Each volt of swing at xi moves amp by close to one volt, because the 0.5 pF coupling capacitor is far larger than the follower's few femtofarads.
 
-| corner | dRn/dI (ohm/uA) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |
-|---|---|---|---|---|---|
-| tt | 2.50 | 1043.0 | 11834 | 65 | 1.19 |
-| tt_cold | 3.39 | 1005.3 | 15506 | 41 | 1.04 |
-| tt_hot | 1.58 | 1129.6 | 8129 | 106 | 1.43 |
-| ss_cold | 3.43 | 822.7 | 12814 | 58 | 1.14 |
-| ss_hot | 1.86 | 898.7 | 7601 | 114 | 1.48 |
-| ff_cold | 2.69 | 1285.5 | 15729 | 39 | 1.03 |
-| ff_hot | 0.86 | 1497.6 | 5871 | 154 | 1.68 |
+G is the fall of the regulated output (the four XMRO fingers) per volt of vd = amp - ref. It comes from a DC sweep of gm_core alone at a common mode of 0.9 V with the boost off (sizing/gain.sp), as a central difference over 2 mV either side of the vd at which the output equals the settled current of the section above. The detector pole is taken as 1 us. The follower tracks a small change of the peak within a cycle or two, and the hold capacitor's droop of I_sink / C (0.05 to 0.18 V/us) is far faster than the envelope moves.
+
+| corner | dRn/dI (ohm/uA) | vd (mV) | G (uA/V) | loop gain K (1/s) | closed-loop tau (us) | damping |
+|---|---|---|---|---|---|---|
+| tt | 1.29 | -23.4 | 6852 | 40063 | 23.9 | 2.50 |
+| tt_cold | 1.32 | -27.9 | 5529 | 33153 | 29.1 | 2.75 |
+| tt_hot | 1.23 | -20.5 | 8382 | 46788 | 20.3 | 2.31 |
+| ss_cold | 1.12 | -38.0 | 4251 | 21640 | 45.2 | 3.40 |
+| ss_hot | 1.05 | -27.8 | 6644 | 31864 | 30.3 | 2.80 |
+| ff_cold | 1.55 | -20.5 | 7139 | 50224 | 18.9 | 2.23 |
+| ff_hot | 1.40 | -15.1 | 10868 | 69288 | 13.4 | 1.90 |
+
+The model leaves out the fall of the transconductor's large-signal gm as the amplitude grows at a fixed current, which is a second, undelayed path from the amplitude to rneg and adds damping. It also leaves out the pair's nonlinearity, because G is taken at one point, while the gain changes across the swing of vd that a large step covers. The device's capacitances and gds stay at the largest regulated current, as for the critical gm.
+
+The start-up bench at tt (`tclsh benches/startup.tcl -corner tt`) settles at 201 mV. The xi envelope approaches that value with a time constant of 8.7 us, fitted to ln(E_settled - E) over 1 us bins from 0.5 to 7.5 us after the trip, while the gap falls from 6.4% to 2.8% of the settled value. The model gives 23.9 us at tt, 2.74 times the bench's.
+The two disagree by more than a factor of two.
+Note that the bench settles at 201 mV, and the model is taken at the planned 300 mV.
 
 These residuals of gm_core over its transconductor came out below zero and were set to zero: c_pins at tt, boost on (-0.54 fF or uS); c_pins at tt, boost off (-0.54 fF or uS); c_pins at tt_cold, boost on (-0.54 fF or uS); c_pins at tt_cold, boost off (-0.54 fF or uS); c_pins at tt_hot, boost on (-0.54 fF or uS); c_pins at tt_hot, boost off (-0.54 fF or uS); c_pins at ss_cold, boost on (-0.64 fF or uS); c_pins at ss_cold, boost off (-0.64 fF or uS); c_pins at ss_hot, boost on (-0.64 fF or uS); c_pins at ss_hot, boost off (-0.64 fF or uS); c_pins at ff_cold, boost on (-0.44 fF or uS); c_pins at ff_cold, boost off (-0.44 fF or uS); c_pins at ff_hot, boost on (-0.44 fF or uS); c_pins at ff_hot, boost off (-0.44 fF or uS).
