@@ -60,26 +60,26 @@ Both fit their budgets on the schematic. The extracted netlist adds the wiring's
 
 ## Timed CI run
 
-The whole of `.ci/run` took 60 s of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 43d7d95 beside a copy of shared/, on 2026-12-21. It ended with SIGNOFF OPEN, every failure being on signoff/pending.
+The whole of `.ci/run` took 1379 s (23 minutes) of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit d2b03db beside a copy of shared/, on 2026-12-22. It ended with SIGNOFF OPEN, every failure being on signoff/pending. That is within the budget of 45 minutes on two cores.
 
-The steps were then timed one by one in the same clone, again under `taskset -c 0,1`, starting from `make clean`.
+The steps before sign-off were then timed one by one in the same clone, again under `taskset -c 0,1`, starting from `make clean`. Sign-off took the rest, about 1250 s.
 
 | step | wall time (s) |
 |---|---|
-| `make` (every GDS, the emitted netlists and reports/sizing.md) | 13 |
-| `tclsh tests/all.tcl` (222 tests, with their Magic and ngspice runs) | 30 |
+| `make` (every GDS, the emitted netlists and reports/sizing.md) | 35 |
+| `tclsh tests/all.tcl` (326 tests, with their Magic and ngspice runs) | 95 |
 | `make guard-rings` (the guard-ring check on seven layouts) | 1 |
-| `signoff run signoff/xo16m.toml` | 36 |
+| `signoff run signoff/xo16m.toml`, by difference | about 1250 |
 
 The sign-off log gives each check's own time. Its checks run side by side, so these times overlap and do not add up to the total.
 
 | check | items | time (s) |
 |---|---|---|
 | lock | 3 | 0 |
-| drc (Magic's full deck and the KLayout deck) | 8 cells | 12 |
-| lvs | 8 cells | 11 |
-| pex | 8 cells | 10 |
-| spec (yin and loop on the schematic at seven corners; the other rows are open) | 11 items | 14 |
-| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing) | 4 | 21 |
+| drc (Magic's full deck and the KLayout deck) | 8 cells | 11 |
+| lvs | 8 cells | 9 |
+| pex | 8 cells | 9 |
+| spec (yin and loop at seven corners, startup at seven, steady at seven and 20 samples, all on the schematic) | 18 items | 1025 |
+| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing, no_boost) | 5 | 244 |
 
-No transient bench runs in CI yet. The start-up transient above says what the start-up bench will cost: about 5 to 8 minutes a corner on one core on the schematic, so seven corners and the no_boost rerun will dominate CI once the bench lands.
+The transient benches take most of the time. On the extracted xo16m they will cost more, so this table is to be renewed once xo16m is laid out.
