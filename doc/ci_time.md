@@ -31,13 +31,13 @@ The whole count lies within the caps of 100 and 16, with little to spare.
 
 ## Start-up transient
 
-One start-up-length transient was run on the xo16m schematic at ss_cold on one core, with the boost on, trim code 15, the crystal in place, trapezoidal integration and the largest step given, from en rising to 1.5 ms. The deck is tests/cases/startup_cost.sp, and the command below runs it, where the argument is the largest step in seconds.
+One start-up-length transient was run on the xo16m schematic of commit 43d7d95, before the detector existed, at ss_cold on one core, with the boost on, trim code 15, the crystal in place, trapezoidal integration and the largest step given, from en rising to 1.5 ms. The deck is tests/cases/startup_cost.sp, and the command below runs it, where the argument is the largest step in seconds.
 
 ```sh
 tclsh scripts/time_startup.tcl 2e-9
 ```
 
-The envelope time is the first time after en rises at which the peak-to-peak of v(xi) - v(xo) over one 16 MHz period reaches 0.9 V (tcl/envelope.tcl). With the detector not yet built the boost stays on, so the amplitude grows past the settled value of the finished block. The schematic held 56 MOS and 13 res_xhigh_po_0p35 instances.
+The envelope time is the first time after en rises at which the peak-to-peak of v(xi) - v(xo) over one 16 MHz period reaches 0.9 V (tcl/envelope.tcl). With no detector the boost stayed on, so the amplitude grew past the settled value of the finished block. That schematic held 56 MOS and 13 res_xhigh_po_0p35 instances.
 
 | largest step (ns) | wall time (s) | time points | 0.9 V peak-to-peak after en (us) | against 1 ns |
 |---|---|---|---|---|
