@@ -4,7 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl waveform.tcl]
 source [file join $root tcl steady.tcl]
-source [file join $root tcl spec.tcl]
 
 # Expected settled state of each corner, from the start-up bench: the
 # amplitude at xi (V) and the peak detector's output (V)

@@ -63,18 +63,9 @@ proc startup::measure {rows options} {
     }
 
     # Judge settling from the cycle envelopes
-    set envelopes [waveform::cycles $rows 1 $en_time $period]
+    set settling [waveform::settling $rows $en_time $period $window $average " after en"]
+    dict with settling {}
     set count [llength $envelopes]
-    set window_cycles [waveform::periods $window $period]
-    set average_cycles [waveform::periods $average $period]
-    if {$count < $window_cycles + $average_cycles} {
-        error [format "the run holds %d whole cycles after en, and settling is judged over %d" \
-            $count [expr {$window_cycles + $average_cycles}]]
-    }
-    lassign [waveform::ends $envelopes $window_cycles $average_cycles] early late
-    if {$late <= 0} {
-        error "xi does not swing at the end of the run"
-    }
     set movement [expr {abs($late - $early) / $late}]
     if {$movement >= $tolerance} {
         if {$last_time >= $limit - $period} {

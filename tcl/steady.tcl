@@ -26,25 +26,20 @@ proc steady::measure {rows options} {
 
     # Cut the run into whole cycles from its first sample
     set start [lindex $rows 0 0]
-    set envelopes [waveform::cycles $rows 1 $start $period]
+    set settling [waveform::settling $rows $start $period $span $average ""]
+    set envelopes [dict get $settling envelopes]
     set count [llength $envelopes]
-    set span_cycles [waveform::periods $span $period]
-    set average_cycles [waveform::periods $average $period]
-    if {$count < $span_cycles + $average_cycles} {
-        error [format "the run holds %d whole cycles, and settling is judged over %d" \
-            $count [expr {$span_cycles + $average_cycles}]]
-    }
+    set span_cycles [dict get $settling window_cycles]
+    set average_cycles [dict get $settling average_cycles]
+    set envelope_early [dict get $settling early]
+    set envelope_late [dict get $settling late]
     set end [expr {$start + $count * $period}]
     set from [expr {$end - $span_cycles * $period}]
     set average_time [expr {$average_cycles * $period}]
 
     # Compare both ends of the span for the envelope and the supply
-    lassign [waveform::ends $envelopes $span_cycles $average_cycles] envelope_early envelope_late
     set supply_early [waveform::mean $rows 2 [expr {$from - $average_time}] $from]
     set supply_late [waveform::mean $rows 2 [expr {$end - $average_time}] $end]
-    if {$envelope_late <= 0} {
-        error "xi does not swing at the end of the run"
-    }
     if {$supply_late <= 0} {
         error [format "the supply current at the end of the run is %.4g uA, and must flow into\
             the block" [expr {$supply_late * 1e6}]]

@@ -241,6 +241,28 @@ proc waveform::ends {values gap count} {
     return [list $early $late]
 }
 
+# Cut v(xi) into cycle envelopes from start and average both ends of a window
+#
+# Returns a dict of the envelopes, the window in cycles and the mean envelope
+# over the last average and over the average that ends window earlier. where
+# says where the cycles start, for the message of a run that is too short.
+proc waveform::settling {rows start period window average where} {
+    set envelopes [cycles $rows 1 $start $period]
+    set count [llength $envelopes]
+    set window_cycles [periods $window $period]
+    set average_cycles [periods $average $period]
+    if {$count < $window_cycles + $average_cycles} {
+        error [format "the run holds %d whole cycles%s, and settling is judged over %d" \
+            $count $where [expr {$window_cycles + $average_cycles}]]
+    }
+    lassign [ends $envelopes $window_cycles $average_cycles] early late
+    if {$late <= 0} {
+        error "xi does not swing at the end of the run"
+    }
+    return [dict create envelopes $envelopes window_cycles $window_cycles \
+        average_cycles $average_cycles early $early late $late]
+}
+
 # Give the time-weighted mean of a column from one time to another
 #
 # The samples are joined by straight lines, so the ends need not fall on a
