@@ -33,6 +33,10 @@ set wr_singlescale
 let step = 20e-6
 let vdd_half = @vdd[dc] / 2
 let window = 150e-6
+let en_time = 1e-6
+let period = 62.5e-9
+let window_cycles = 2400
+let average_cycles = 32
 let tripped_at = 0
 let now = 20e-6
 stop when time > 20u
@@ -47,19 +51,31 @@ while done = 0
     end
   end
 
-  * Stop at 1.51 ms after en without a trip, once settled after one, or at 2.5 ms
+  * Stop at 1.51 ms after en without a trip, once settled after one, or at 2.5 ms.
+  * Settled is judged as the measurement judges it: the mean of the per-cycle
+  * peak-to-peak over the last 32 cycles against the same 150 us earlier.
   if tripped_at = 0
     if now > 1.511e-3
       let done = 1
     end
   else
     if now > tripped_at + window + 4e-6
-      let late_from = now - 2e-6
-      let early_to = now - window
-      let early_from = early_to - 2e-6
-      meas tran late_swing pp v(xi) from=$&late_from to=$&now
-      meas tran early_swing pp v(xi) from=$&early_from to=$&early_to
-      if abs(late_swing / early_swing - 1) < 0.003
+      let cycles_done = floor((now - en_time) / period)
+      let late_sum = 0
+      let early_sum = 0
+      let cycle = 1
+      while cycle <= average_cycles
+        let late_to = en_time + (cycles_done - cycle + 1) * period
+        let late_from = late_to - period
+        meas tran cycle_pp pp v(xi) from=$&late_from to=$&late_to
+        let late_sum = late_sum + cycle_pp
+        let early_to = late_to - window_cycles * period
+        let early_from = early_to - period
+        meas tran cycle_pp pp v(xi) from=$&early_from to=$&early_to
+        let early_sum = early_sum + cycle_pp
+        let cycle = cycle + 1
+      end
+      if abs(late_sum / early_sum - 1) < 0.003
         let done = 1
       end
     end

@@ -2,8 +2,13 @@ xo16m settled oscillation from a preset
 * benches/steady.tcl places the corner's models and parameters, the cells and the preset
 * parameters kick_charge and peak_preset after this title.
 
-* Supply, enable and trim code (trim[k] is bit k of trim_code)
-Vdd vdd 0 {vdd}
+* Supply, enable and trim code (trim[k] is bit k of trim_code). The supply
+* reaches the block through a bench filter of 100 ns, which spreads the current
+* pulses of the clock edges, because the 4 ns steps integrate those pulses with
+* an error of about 1% in a 2 us mean. Its drop is under 2 mV.
+Vdd supply 0 {vdd}
+Rsupply supply vdd 10
+Csupply vdd 0 10n
 Ven en 0 {vdd}
 Vt0 trim[0] 0 {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
 Vt1 trim[1] 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
@@ -31,12 +36,14 @@ Ikick xo xm2 pulse(0 {kick_charge / 1n} 10n 0.1n 0.1n 1n 1)
 
 * Trapezoidal integration, because Gear damps the crystal
 .options method=trap
-.tran {max_step} 400u 0 {max_step}
-.save v(xi) i(vdd) i(vm)
+.tran {max_step} 405u 0 {max_step}
+.save v(xi) i(vdd) i(vm) v(clk) v(ready) v(en)
 
 .control
 set wr_singlescale
-* Run in 10 us steps until the swing and the supply each move less than 0.4% over 20 us
+* Run in 10 us steps until the 10 us means of the swing and the supply each move
+* less than 0.35% over 20 us, inside the measurement's 0.5%, whose windows fall
+* on whole cycles. Means over 2 us wander by about 0.5% at tt_cold.
 let step = 10e-6
 let span = 20e-6
 stop when time > 30u
@@ -44,9 +51,9 @@ run
 let done = 0
 while done = 0
   let now = time[length(time) - 1]
-  let late_from = now - 2e-6
+  let late_from = now - 10e-6
   let early_to = now - span
-  let early_from = early_to - 2e-6
+  let early_from = early_to - 10e-6
   meas tran late_mean avg v(xi) from=$&late_from to=$&now
   meas tran late_rms rms v(xi) from=$&late_from to=$&now
   meas tran early_mean avg v(xi) from=$&early_from to=$&early_to
@@ -57,8 +64,8 @@ while done = 0
   let early_swing = sqrt(early_rms^2 - early_mean^2)
   let swing_moved = abs(late_swing / early_swing - 1)
   let supply_moved = abs(late_supply / early_supply - 1)
-  if swing_moved < 0.004
-    if supply_moved < 0.004
+  if swing_moved < 0.0035
+    if supply_moved < 0.0035
       let done = 1
     end
   end
@@ -73,10 +80,27 @@ while done = 0
   end
 end
 
+* Stop on a rising edge of clk, drop en there and run 2 us more
+* alter applies to the paused transient from its next time point on, so en
+* falls within one step of the edge
+let half = v(en)[length(time) - 1] / 2
+delete all
+stop when v(clk) < $&half
+resume
+delete all
+stop when v(clk) > $&half
+resume
+alter ven dc = 0
+let fall = time[length(time) - 1]
+let finish = fall + 2e-6
+delete all
+stop when time > $&finish
+resume
+
 * Write the waveform for the measurement
 let supply = -i(vdd)
 let motional = i(vm)
-wrdata steady.txt v(xi) supply motional
+wrdata steady.txt v(xi) supply motional v(clk) v(ready) v(en)
 let points = length(time)
 echo "points = $&points"
 .endc

@@ -33,17 +33,23 @@ set preset [dict get $presets $corner]
 dict lappend setup header [format ".param kick_charge=%g peak_preset=%g" \
     [kick_charge [dict get $preset amplitude]] [dict get $preset peak]]
 
-# Run from the preset until settled
+# Run from the preset until settled, then disable
 puts stderr "steady: running $corner in [dict get $setup build]"
 set folder [bench::run steady.sp $setup]
 
 # Measure the settled oscillation
-set rows [waveform::read [file join $folder steady.txt] 4]
+set rows [waveform::read [file join $folder steady.txt] 7]
+set vdd [dict get $setup vdd]
 set r1 [expr {[info exists ::env(SIGNOFF_XTAL_R1)] ? $::env(SIGNOFF_XTAL_R1) : [dict get [spec::crystal "" $corner] xtal_r1]}]
-set figures [steady::measure $rows [dict create r1 $r1]]
+set figures [steady::measure $rows [dict create r1 $r1 vdd $vdd]]
+set period [expr {1e-6 / [dict get $figures fosc_mhz]}]
 
 # Undo the trapezoidal rule's frequency warping, which leaves fosc_mhz 1.3%
-# low at a 4 ns step, with the mean step of the settled span
-set step [steady::mean_step $rows 20e-6]
+# low at a 4 ns step, with the settled span's warping step
+set step [steady::warp_step [steady::settled $rows [expr {$vdd / 2.0}]] 20e-6]
 dict set figures fosc_mhz [expr {[steady::unwarp [expr {1e6 * [dict get $figures fosc_mhz]}] $step] / 1e6}]
 steady::print $figures
+
+# Check the stop after en falls, against the period seen on the waveform
+puts stderr "steady: checking the disable case"
+steady::print [steady::disable $rows [dict create vdd $vdd period $period]]

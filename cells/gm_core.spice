@@ -1,6 +1,6 @@
 * gm_core bias, regulated mirror and transconductor
 
-.subckt gm_core xi xo boost amp ref pbias nbias vdd vss
+.subckt gm_core xi xo boost amp ref pbias nbias en_n enb vdd vss
 
 * Reference diode MN1 and start-up sense MSN
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=6.2
@@ -12,8 +12,8 @@ XMN2 pbias n1 nr vss sky130_fd_pr__nfet_01v8 w=32 l=6.2
 * Bias resistor R_B
 XRB nr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6.6
 
-* Start-up leaker MSL and kick MSK
-XMSL ns vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* Start-up leaker MSL, off with en low, and kick MSK
+XMSL ns en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
 XMSK pbias ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 * PMOS mirror row T P Q: fold feed, diode MP2, MP1
@@ -68,5 +68,13 @@ XMG_6 xo xi vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.3
 * Feedback resistor R_F, two bodies
 XRF_1 xo rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=67.5
 XRF_2 rf1 xi vss sky130_fd_pr__res_xhigh_po_0p35 l=67.5
+
+* Power-down ties: every mirror gate and the start-up sense to its rail while en is low
+XMXN1 n1 en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMXNS ns en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMXNB nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMXPB pbias enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMXPR nreg enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMXPD nbd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 
 .ends gm_core

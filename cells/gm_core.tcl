@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] .. prims pair.tcl]
 set pmos      {type pfet w 8 l 0.5 fingers 2 dummies 0}
 set regulated {type pfet l 0.5 fingers 2 dummies 0}
 set single    {fingers 1 dummies 0}
+set tie       {w 0.42 l 0.5 fingers 1 dummies 0}
 set gm_row    {type nfet w 40 l 0.3 fingers 2 dummies 0}
 set gm_units  3
 set r_b {segments 1 length 6.6}
@@ -16,7 +17,7 @@ set r_f {segments 2 length 67.5}
 set transconductor [list ptap [list \
     [list mirror [dict merge $gm_row [list pattern [lrepeat $gm_units G] drains {G xo} gate xi source vss bulk vss]]]]]
 
-# Reference, fold and boost switch, bottom up
+# Reference, fold, boost switch and NMOS ties, bottom up
 set reference [list ptap [list \
     [list mirror [dict merge $single {type nfet w 0.42 l 0.5 pattern {K} drains {K pbias} gate ns source vss bulk vss}]] \
     [list mirror [dict merge $single {type nfet w 32 l 6.2 pattern {K} drains {K pbias} gate n1 source nr bulk vss}]] \
@@ -25,7 +26,10 @@ set reference [list ptap [list \
     [list mirror [dict merge $single {type nfet w 5 l 1 pattern {F} drains {F nbias} gate nbias source vss bulk vss}]] \
     [list mirror [dict merge $single {type nfet w 13.5 l 1 pattern {T} drains {T tail} gate nbias source vss bulk vss}]] \
     [list mirror [dict merge $single {type nfet w 5 l 1 pattern {K} drains {K nk} gate nbias source vss bulk vss}]] \
-    [list mirror [dict merge $single {type nfet w 2 l 0.5 pattern {W} drains {W nreg} gate boost source nk bulk vss}]]]]
+    [list mirror [dict merge $single {type nfet w 2 l 0.5 pattern {W} drains {W nreg} gate boost source nk bulk vss}]] \
+    [list mirror [dict merge $tie {type nfet pattern {X} drains {X n1} gate en_n source vss bulk vss}]] \
+    [list mirror [dict merge $tie {type nfet pattern {X} drains {X ns} gate en_n source vss bulk vss}]] \
+    [list mirror [dict merge $tie {type nfet pattern {X} drains {X nbias} gate en_n source vss bulk vss}]]]]
 
 # Pair, common centroid with a dummy at each end
 set pair [list ptap [list \
@@ -35,13 +39,19 @@ set pair [list ptap [list \
 # PMOS mirror row, the difference and regulated mirrors and the start-up leaker,
 # in one n-well
 set pmirror [list ntap [list \
-    [list mirror [dict merge $single {type pfet w 0.42 l 20 pattern {L} drains {L ns} gate vss source vdd bulk vdd}]] \
+    [list mirror [dict merge $single {type pfet w 0.42 l 20 pattern {L} drains {L ns} gate en_n source vdd bulk vdd}]] \
     [list mirror [dict merge $pmos {pattern {T P Q} drains {T nbias P pbias Q n1} gate pbias source vdd bulk vdd}]] \
     [list mirror [dict merge $single {type pfet w 8.8 l 0.5 pattern {B} drains {B nbd} gate nbd source vdd bulk vdd}]] \
     [list mirror [dict merge $single {type pfet w 8.8 l 0.5 pattern {C} drains {C nreg} gate nbd source vdd bulk vdd}]] \
     [list mirror [dict merge $single {type pfet w 2.2 l 0.5 pattern {D} drains {D nreg} gate nreg source vdd bulk vdd}]] \
     [list mirror [dict merge $regulated {w 35 pattern {O O} drains {O xo} gate nreg source vdd bulk vdd}]]] \
     vdd]
+
+# PMOS ties, beside the regulated output in the same n-well
+set pties [list \
+    [list mirror [dict merge $tie {type pfet pattern {X} drains {X pbias} gate enb source vdd bulk vdd}]] \
+    [list mirror [dict merge $tie {type pfet pattern {X} drains {X nreg} gate enb source vdd bulk vdd}]] \
+    [list mirror [dict merge $tie {type pfet pattern {X} drains {X nbd} gate enb source vdd bulk vdd}]]]
 
 # Resistors side by side, each lifted so that the stubs of those on its left pass below its pads
 set resistors [list \
@@ -63,23 +73,49 @@ proc column {blocks x y} {
     return [list [layout::union {*}$boxes] $pins]
 }
 
+# Stack rows in one ring from x, y, with small rows beside the top row
+#
+# The small rows sit between the top row's source rail and its gate track,
+# where the top row has no met2, so that the stubs of both reach the bus on
+# the right without crossing. Returns the ring's box and pins.
+proc beside {block small x y} {
+    lassign $block type elements bulk
+    set margin [expr {0.5 + $assemble::clearance}]
+    lassign [assemble::lay $elements [expr {$x + $margin}] [expr {$y + $margin}] up] boxes pins
+
+    # Find the top row's band, from its diffusion to its gate track
+    set top [lindex $elements end 1]
+    lassign [lindex $boxes end] top_x0 top_y0 top_x1
+    set diffusion [expr {$top_y0 + 0.7 + $mirror::rail}]
+    set floor [expr {$diffusion + $assemble::gap}]
+    set ceiling [expr {$diffusion + [dict get $top w] + 0.185 - $assemble::gap}]
+
+    # Stack the small rows in it
+    lassign [assemble::lay $small [expr {$top_x1 + $assemble::gap}] $floor up] small_boxes small_pins
+    set reach [lindex [layout::union {*}$small_boxes] 3]
+    if {$reach > $ceiling} {
+        error "beside: the small rows reach y = $reach, past the top row's band, which ends at $ceiling"
+    }
+    return [assemble::enclose $type [layout::union {*}$boxes {*}$small_boxes] 0.5 $bulk [list {*}$pins {*}$small_pins]]
+}
+
 # Transconductor, reference and pair on the left; resistors, then the PMOS
 # rows, on the right
 lassign [column [list $transconductor $reference $pair] 0 0] left_box left_pins
 set right_x [expr {[lindex $left_box 2] + 2.0}]
 lassign [assemble::across ptap $resistors $right_x 0 0.5] resistor_box resistor_pins
-lassign [column [list $pmirror] $right_x [expr {[lindex $resistor_box 3] + $assemble::block_gap}]] mirror_box mirror_pins
+lassign [beside $pmirror $pties $right_x [expr {[lindex $resistor_box 3] + $assemble::block_gap}]] mirror_box mirror_pins
 set right_box [layout::union $resistor_box $mirror_box]
 
 # Buses on both sides, joined by straps below
-set shared {xo xi vss nr ns nbias pbias n1 nreg nbd}
+set shared {xo xi vss nr ns nbias pbias n1 nreg nbd en_n}
 set left_lines [assemble::bus $left_pins [list {*}$shared tail nk boost amp ref] -1.0 left]
-set right_lines [assemble::bus [list {*}$resistor_pins {*}$mirror_pins] [list {*}$shared vdd] [expr {[lindex $right_box 2] + 1.0}] right]
+set right_lines [assemble::bus [list {*}$resistor_pins {*}$mirror_pins] [list {*}$shared enb vdd] [expr {[lindex $right_box 2] + 1.0}] right]
 assemble::straps $left_lines $right_lines $shared -0.5
 
-# Ports on the buses, vdd on the right where only the PMOS rows use it
-foreach port {xi xo boost amp ref pbias nbias vss vdd} {
-    set lines [expr {$port eq "vdd" ? $right_lines : $left_lines}]
+# Ports on the buses, vdd and enb on the right where only the PMOS rows use them
+foreach port {xi xo boost amp ref pbias nbias en_n enb vss vdd} {
+    set lines [expr {$port in {vdd enb} ? $right_lines : $left_lines}]
     lassign [dict get $lines $port] x y0 y1
     layout::pin $port metal1 [expr {$x - 0.15}] [expr {$y1 - 0.6}] [expr {$x + 0.15}] $y1
 }

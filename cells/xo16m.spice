@@ -2,29 +2,31 @@
 
 .subckt xo16m xi xo en trim[3] trim[2] trim[1] trim[0] clk ready vdd vss
 
-* Enable
+* Enable: en_n resets the latch at once; enb = en or ready keeps the bias and
+* the buffer up after en falls until the clock gate has closed, and also feeds
+* the detector's followers; pd = not enb
 XEN_N en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XEN_P en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+XENB_PA enb en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
+XENB_PB enb ready_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
+XENB_NA enb en_n enb_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+XENB_NB enb_s ready_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3
+XPD_N pd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+XPD_P pd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 
 * Bias, regulated mirror and transconductor
-Xcore xi xo boost amp ref pbias nbias vdd vss gm_core
+Xcore xi xo boost amp ref pbias nbias pd enb vdd vss gm_core
 
 * Amplitude detector and boost latch
-Xdet xi amp ref trip pbias nbias vdd vss detector
+Xdet xi amp ref trip pbias nbias pd enb vdd vss detector
 Xlatch trip en_n pbias boost tripped vdd vss boost_latch
 
 * Load capacitors with their trim banks
 Xcxi xi trim[0] trim[1] trim[2] trim[3] vss c_xi
 Xcxo xo trim[0] trim[1] trim[2] trim[3] vss c_xo
 
-* ready follows tripped until the buffer exists
-XRD1_N tripped_n tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
-XRD1_P tripped_n tripped vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
-XRD2_N ready tripped_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
-XRD2_P ready tripped_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
-
-* clk held low: no buffer yet
-XCLK clk vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+* Squaring buffer and clock gate
+Xbuf xo pd tripped clk ready ready_n vdd vss clock_buffer
 
 .ends xo16m
 
@@ -35,7 +37,7 @@ XCLK clk vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 * level and sink but 32 times the width, so at zero swing ref sits nUt ln 32
 * above amp; the trip replica MFT, 11 times as wide, sets trip_ref for the trip
 * comparator. Every follower runs in weak inversion from the same sink current.
-.subckt detector xi amp ref trip pbias nbias vdd vss
+.subckt detector xi amp ref trip pbias nbias en_n enb vdd vss
 
 * Gate bias: vdd less about 1.5 V_RB, from a quarter of I_ref
 XRT vdd bias vss sky130_fd_pr__res_xhigh_po_0p35 l=26
@@ -46,22 +48,30 @@ XCC xi d sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XRD bias d vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 
 * Peak follower with its hold capacitor
-XMFP vdd d amp vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XMFP enb d amp vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XMSP amp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
 XCPK amp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Replica and trip replica
-XMFR vdd bias ref vss sky130_fd_pr__nfet_01v8 w=32 l=1
+XMFR enb bias ref vss sky130_fd_pr__nfet_01v8 w=32 l=1
 XMSR ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
-XMFT vdd bias trip_ref vss sky130_fd_pr__nfet_01v8 w=11 l=1
+XMFT enb bias trip_ref vss sky130_fd_pr__nfet_01v8 w=11 l=1
 XMST trip_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
 
-* Trip comparator: trip high once amp rises above trip_ref
-XMCA cm amp ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-XMCB trip trip_ref ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+* Trip comparator: trip_n falls once amp rises above trip_ref. Its low level
+* is the tail node, about 0.35 V, so an inverter with a high threshold
+* restores trip to the rails before it reaches the latch.
+XMCA cm trip_ref ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMCB trip_n amp ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 XMCT ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1
 XMCD cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-XMCO trip cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMCO trip_n cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMTN trip trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XMTP trip trip_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
+
+* Power-down ties of the comparator
+XMCU cm enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMCZ trip_n enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 
 .ends detector
 
@@ -96,3 +106,49 @@ XMEN1 boost en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XMEN2 boost tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 
 .ends boost_latch
+
+* Squaring buffer and clock gate
+*
+* xo is coupled into the input stage, whose input mean is set through R_BUF by
+* a shorted replica inverter. xo's trough is deeper and narrower than its crest
+* (its second harmonic is 7% to 11% of the fundamental), so the input stage's
+* PMOS is 1.6 times the replica's, which puts its trip point above the input
+* mean and brings the duty cycle back towards 50%. With no swing the input
+* stage therefore rests with s1 and sq high, which is the phase in which the
+* gate g_n is written and clk is low, so the gate also closes with no clock.
+.subckt clock_buffer xo pd tripped clk ready g_n vdd vss
+
+* Coupling and bias from the replica
+XCB xo bin sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRBUF r bin vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XMRN r r vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XMRP r r head vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1
+
+* Input stage and two squaring inverters
+XM1N s1 bin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+XM1P s1 bin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+XM2N sq_n s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XM2P sq_n s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5
+XM3N sq sq_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5
+XM3P sq sq_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+
+* Power-down: the replica's head opens and r is pulled low, which holds s1 high
+XMHA head pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XMUA r pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+
+* Gate latch: g_n = not tripped, written while sq is high. sq is low only
+* within a clock half period, so g_n needs no keeper.
+XMGP1 gp tripped vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5
+XMGP2 g_n sq_n gp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5
+XMGN2 g_n sq gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMGN1 gn tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+
+* ready = g, and clk = NOR(sq, g_n)
+XMYN ready g_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5
+XMYP ready g_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
+XMCP1 cp g_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMCP2 clk sq cp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+XMCN1 clk g_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XMCN2 clk sq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+
+.ends clock_buffer

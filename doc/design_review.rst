@@ -55,8 +55,8 @@ specification in use, minor ones could hide a fault or cost margin.
        yin and loop set boost by .nodeset and fail when it is not at the rail.
      - poweron row (ramp bench); boost_pct in benches/yin.sp and benches/loop.sp, which end with an
        error below 90%
-     - open (the latch is set and reset by levels, and yin and loop set boost and tripped by
-       .nodeset; the ramp bench comes with the power-down issue)
+     - covered on the schematic: benches/ramp.sp gives boost_pct = 100 at every corner, and yin
+       and loop set boost and tripped by .nodeset; the row waits for the layout
    * - DR5
      - gm follows 1/R_B, so ss, -40 C with resistors high gives about three quarters of the sizing
        gm and too little negative resistance.
@@ -95,8 +95,10 @@ specification in use, minor ones could hide a fault or cost margin.
        mean and skews the duty cycle.
      - minor
      - The input is biased from a shorted replica inverter.
-     - duty and duty_mc rows
-     - open
+     - duty and duty_mc rows; tests/buffer_duty.test (the measured duty against a hand figure from
+       the amplitude at the buffer input and the trip point, at tt)
+     - covered on the schematic: the steady bench gives duty_pct within 45% to 55% at every corner
+       (doc/buffer.md); the rows wait for the layout
    * - DR10
      - Sizing the regulated branch to the current row could tempt weakening the design so that
        the no_boost fault is caught.
@@ -110,13 +112,15 @@ specification in use, minor ones could hide a fault or cost margin.
      - minor
      - Disabling is retimed to the squared signal's low phase.
      - a disable case in the start-up or steady bench
-     - open
+     - covered on the schematic: the steady bench drops en on a rising edge of clk and fails on any
+       later pulse under 40% of a period (clk_least_pct, tests/clockout.test,
+       tests/steady.test)
    * - DR12
      - With no crystal the boost runs until en falls and ready stays low.
      - minor
      - None in the circuit: a millisecond timer costs area and current. The datasheet states it.
      - the datasheet
-     - open
+     - open (the datasheet is not written; todo:views:datasheet)
    * - DR13
      - A floating bottom plate of an off trim unit follows xi below ground and turns its switch
        partly on.
@@ -154,10 +158,10 @@ specification in use, minor ones could hide a fault or cost margin.
      - The latch is held in reset, by a level, until the mean filter has caught up with xi after
        enable or power-on; the start-up bench runs at code 0 as well as 15.
      - startup bench at codes 0 and 15
-     - covered: the latch is held in reset for 33 to 171 us (tests/cases/hold_delay.sp); the
-       start-up bench at code 0 trips at 85.8% at ff_cold and at 92.9% at ss_cold, 583 us and later
-       after en, with no false trip (doc/detector.md); en does not yet switch the bias, so xi has no
-       bias transient at enable until power-down is built
+     - covered: the latch is held in reset for 33 to 171 us (tests/cases/hold_delay.sp); from
+       power-down, where xi starts near 30 mV, the start-up bench at code 0 trips at 87.2% at
+       ff_cold and at 90.75% at ss_cold, 365 us and later after en, with no false trip
+       (doc/detector.md)
    * - RM1
      - A regulated branch that is only diverted by the pair leaves the supply carrying it (334 uA
        at ff, 125 C), and a 1:1 regulated mirror holds at most about 0.2 V peak at xi at
@@ -168,14 +172,15 @@ specification in use, minor ones could hide a fault or cost margin.
        ss, -40 C. The sizing run sums the settled supply at every corner.
      - tests/gm_core_steer.test (supply falls at ss_cold and ff_hot); reports/sizing.md, section
        Settled supply current; the current row
-     - open (the sweep and the sum pass, and the steady bench gives at most 159 uA on the
-       schematic; the row waits for the layout and the buffer)
+     - open (the sweep and the sum pass, and the steady bench gives at most 177 uA with the
+       buffer on the schematic; the row waits for the layout)
    * - RM2
      - The device caps could not hold the core.
      - serious
      - The caps are 100 MOS and 16 res_xhigh_po_0p35 instances, from a counted device list.
      - doc/ci_time.md, section Devices, with the counts of the extracted gm_core, C_XI and C_XO
-     - open (xo16m has no layout, so its whole count is an estimate)
+     - open (the schematic holds 112 MOS and 14 resistors, 12 MOS over the cap; doc/ci_time.md
+       says what the excess is and what would remove it)
    * - RM3
      - Seven start-up runs and seven no_boost reruns do not fit CI on two cores.
      - serious

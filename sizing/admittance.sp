@@ -2,13 +2,14 @@ gm_core and transconductor admittances for the sizing flow
 * The runner places the model lines, .temp, .param vdd and the cells after this title.
 
 * gm_core with the boost switched by the parameter boost_on, its pair driven by the
-* detector at zero amplitude as in xo16m; Vamp and Vref offset the pair's gates
+* detector at zero amplitude as in xo16m; Vamp and Vref offset the pair's gates.
+* Both are enabled, with en_n on ground and enb on vdd.
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd * boost_on}
 Vamp amp det_amp 0
 Vref ref det_ref 0
-Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
-Xdet xi det_amp det_ref det_trip pbias nbias vdd 0 detector
+Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
+Xdet xi det_amp det_ref det_trip pbias nbias 0 vdd vdd 0 detector
 I1 0 xi dc 0 ac 0
 I2 0 xo dc 0 ac 0
 

@@ -1,14 +1,15 @@
 gm_core regulated output against the pair's differential input
 * The runner places the model lines, .temp, .param vdd and the cells after this title.
 
-* Supply, boost off, pair inputs about a common mode of 0.9 V
+* Supply, boost off, pair inputs about a common mode of 0.9 V, enabled with en_n
+* on ground and enb on vdd
 Vdd vdd 0 {vdd}
 Vboost boost 0 0
 Vcm cm 0 0.9
 Vd vd 0 0
 Eamp amp cm vd 0 0.5
 Eref ref cm vd 0 -0.5
-Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
 
 .control
 * Sweep vd = amp - ref

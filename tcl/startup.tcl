@@ -91,13 +91,19 @@ proc startup::measure {rows options} {
         incr start_cycle
     }
 
-    # Compare the amplitude at the trip with the settled one
+    # Compare the amplitude at the trip with the settled one. The trip switches
+    # the boost off, and the bias step that follows swells the peak-to-peak of the
+    # cycle it falls in, so the amplitude is read from the last whole cycle before it.
     set trip_cycle [expr {int(($trip_time - $en_time) / $period)}]
     if {$trip_cycle >= $count} {
         error [format "the trip at %.6g us falls in the last, unfinished cycle" \
             [expr {$trip_time * 1e6}]]
     }
-    set trip_pct [expr {100 * [lindex $envelopes $trip_cycle] / $settled}]
+    if {$trip_cycle < 1} {
+        error [format "the trip at %.6g us falls in the first cycle after en" \
+            [expr {$trip_time * 1e6}]]
+    }
+    set trip_pct [expr {100 * [lindex $envelopes [expr {$trip_cycle - 1}]] / $settled}]
     if {$trip_pct < $band_low || $trip_pct > $band_high} {
         error [format "the trip came at %.4g%% of the settled amplitude, outside %g%% to %g%%" \
             $trip_pct $band_low $band_high]

@@ -17,15 +17,16 @@ source [file join $startup_test::root tcl startup.tcl]
 # Write a start-up run sampled 16 times a period
 #
 # envelope is a lambda of the time after en, and halves scales the positive and
-# negative half waves. The supply draws 420 uA until the trip and 160 uA after,
+# negative half waves. shift moves xi's mean over the two periods after the trip. The supply draws 420 uA until the trip and 160 uA after,
 # with a ripple at twice the oscillation frequency.
 proc startup_test::write {name stop envelope args} {
     variable pi
     variable final
     variable written
-    set options [dict merge {-period 62.5e-9 -trip "" -halves {1 1}} $args]
+    set options [dict merge {-period 62.5e-9 -trip "" -halves {1 1} -shift 0.0} $args]
     set period [dict get $options -period]
     set trip [dict get $options -trip]
+    set shift [dict get $options -shift]
     lassign [dict get $options -halves] positive negative
     set rows {}
     for {set step 0} {$step * $period / 16 <= $stop} {incr step} {
@@ -33,6 +34,9 @@ proc startup_test::write {name stop envelope args} {
         set swing [expr {$time < 1e-6 ? 0.0 : [apply $envelope [expr {$time - 1e-6}]]}]
         set sine [expr {sin(2 * $pi * $step / 16.0)}]
         set xi [expr {0.9 - 0.25 * $swing / $final + $swing * $sine * ($sine > 0 ? $positive : $negative)}]
+        if {$trip ne "" && $time >= $trip} {
+            set xi [expr {$xi + $shift * min(1.0, ($time - $trip) / (2 * $period))}]
+        }
         set tripped [expr {$trip ne "" && $time >= $trip ? 1.8 : 0.0}]
         set supply [expr {($tripped > 0 ? 160e-6 : 420e-6) + 30e-6 * sin(4 * $pi * $step / 16.0)}]
         lappend rows [list $time $xi $tripped $supply]
@@ -177,6 +181,21 @@ foreach {name share} {inside_low 0.802 inside_high 0.898} {
             {*}[startup_test::near $figures t_trip_us 11.0 0.01]
     } -result {}
 }
+
+# A bias step at the trip swells the cycle it falls in, in either sense
+foreach {name shift} {fall -0.06 rise 0.06} {
+    test startup-trip-step-$name "a mean step of [format %g [expr {1e3 * $shift}]] mV at a trip at 85% still reads 85%" -body {
+        set path [startup_test::write startup_trip_step_$name.txt 130e-6 [list time "startup_test::plateau 0.85 \$time"] \
+            -trip 12.03e-6 -shift $shift]
+        set figures [startup_test::measure $path]
+        startup_test::near $figures amp_trip_pct 85.0 0.01
+    } -result {}
+}
+
+test startup-trip-first-cycle "a trip within the first cycle after en is an error" -body {
+    set path [startup_test::write startup_trip_first.txt 130e-6 [list time "startup_test::plateau 0.85 \$time"] -trip 1.03e-6]
+    startup_test::refuse $path
+} -match glob -result "the trip at 1.03* us falls in the first cycle after en"
 
 # Runs that give no figure
 test startup-cut-short "a run that trips and stops 50 us after en is an error" -body {

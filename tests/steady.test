@@ -11,35 +11,89 @@ namespace eval steady_test {
     variable frequency 15.9976e6
     variable r1 150.0
     variable motional 0.6e-3
+    variable vdd 1.8
 }
 source [file join $steady_test::root tcl steady.tcl]
 
 # Write a steady run sampled every 62.5 ns / 32, which does not lock to the oscillation
 #
 # swing and supply are lambdas of the time, and halves scales the positive and
-# negative half waves. The motional current is 0.6 mA peak in quadrature with xi.
+# negative half waves. The motional current is 0.6 mA peak in quadrature with
+# xi. clk follows the sine through 10 ns edges, so its duty is 50%.
+#
+# With -disable, en falls after the first sample past the first rise of clk
+# after -stop, as the bench drops it after the step that stops on the rise,
+# and the run goes on 2 us. The gate then closes as clk next falls (gated), cuts the
+# pulse at the fall (cut), never closes (open), or closes but leaves ready
+# high (ready). With low, en falls a quarter period before that rise and clk
+# stays low from the fall.
 proc steady_test::write {name args} {
     variable pi
     variable frequency
     variable motional
     variable written
+    variable vdd
     set options [dict merge {
         -stop 30e-6
         -swing {{time} {expr {0.4}}}
         -supply {{time} {expr {180e-6}}}
         -halves {1 1}
+        -disable ""
     } $args]
     lassign [dict get $options -halves] positive negative
+    set disable [dict get $options -disable]
     set step [expr {62.5e-9 / 32}]
+    set stop [dict get $options -stop]
+
+    # Find the fall of en and the close of the gate
+    set fall Inf
+    set close Inf
+    set last $stop
+    if {$disable ne ""} {
+        set rise [expr {ceil($stop * $frequency) / $frequency}]
+        if {$disable eq "low"} {
+            set rise [expr {$rise - 0.25 / $frequency}]
+        }
+        set fall [expr {(floor($rise / $step) + 1) * $step}]
+        set close [expr {$rise + 0.5 / $frequency}]
+        set last [expr {$fall + 2e-6}]
+    }
+
     set rows {}
-    for {set index 0} {$index * $step <= [dict get $options -stop]} {incr index} {
+    for {set index 0} {$index * $step <= $last} {incr index} {
         set time [expr {$index * $step}]
         set phase [expr {2 * $pi * $frequency * $time}]
         set sine [expr {sin($phase)}]
         set swing [apply [dict get $options -swing] $time]
         set xi [expr {0.9 + $swing * $sine * ($sine > 0 ? $positive : $negative)}]
         set supply [expr {[apply [dict get $options -supply] $time] + 20e-6 * sin(2 * $phase)}]
-        lappend rows [list $time $xi $supply [expr {$motional * cos($phase)}]]
+        set clk [expr {$vdd * min(1.0, max(0.0, 0.5 + $sine))}]
+        set ready $vdd
+        set en $vdd
+        if {$time > $fall + 0.5 * $step} {
+            set en 0.0
+            switch -- $disable {
+                gated {
+                    if {$time > $close + 0.25 / $frequency} {
+                        set clk 0.0
+                    }
+                    set ready 0.0
+                }
+                cut - low {
+                    set clk 0.0
+                    set ready 0.0
+                }
+                open {
+                    set ready 0.0
+                }
+                ready {
+                    if {$time > $close + 0.25 / $frequency} {
+                        set clk 0.0
+                    }
+                }
+            }
+        }
+        lappend rows [list $time $xi $supply [expr {$motional * cos($phase)}] $clk $ready $en]
     }
     set path [file join [temporaryDirectory] $name]
     lappend written $path
@@ -49,7 +103,8 @@ proc steady_test::write {name args} {
 # Read and measure a file, then show the figures
 proc steady_test::measure {path args} {
     variable r1
-    set figures [steady::measure [waveform::read $path 4] [dict merge [list r1 $r1] $args]]
+    variable vdd
+    set figures [steady::measure [waveform::read $path 7] [dict merge [list r1 $r1 vdd $vdd] $args]]
     puts "  [file tail $path]: [join [lmap {name value} $figures {format "%s %.9g" $name $value}] {, }]"
     return $figures
 }
@@ -57,7 +112,8 @@ proc steady_test::measure {path args} {
 # Measure and return the error, or fail when there is none
 proc steady_test::refuse {path args} {
     variable r1
-    if {![catch {steady::measure [waveform::read $path 4] [dict merge [list r1 $r1] $args]} message]} {
+    variable vdd
+    if {![catch {steady::measure [waveform::read $path 7] [dict merge [list r1 $r1 vdd $vdd] $args]} message]} {
         return "no error"
     }
     puts "  [file tail $path]: $message"
@@ -81,6 +137,7 @@ proc steady_test::hand {figures} {
     set misses {}
     foreach {name expected tolerance} [list \
             i_supply_ua 180.0 0.002 \
+            duty_pct 50.0 0.0002 \
             amp_mv 400.0 0.006 \
             fosc_mhz [expr {$frequency / 1e6}] 1e-5 \
             drive_uw [expr {$r1 * $motional ** 2 / 2 * 1e6}] 0.002] {
@@ -93,7 +150,7 @@ proc steady_test::hand {figures} {
 test steady-settled "a settled sine gives the hand figures" -body {
     set figures [steady_test::measure [steady_test::write steady_settled.txt]]
     list [dict keys $figures] [steady_test::hand $figures]
-} -result {{i_supply_ua amp_mv fosc_mhz drive_uw} {}}
+} -result {{i_supply_ua duty_pct amp_mv fosc_mhz drive_uw} {}}
 
 foreach {name halves} {positive {1.5 0.5} negative {0.5 1.5}} {
     test steady-halves-$name "a larger $name half wave gives the same figures" -body {
@@ -131,15 +188,23 @@ test steady-few-cycles "a 5 us span has too few cycles for the frequency" -body 
 
 test steady-short-run "a 15 us run is too short to judge" -body {
     steady_test::refuse [steady_test::write steady_short_run.txt -stop 15e-6]
-} -match glob -result "the run holds * whole cycles, and settling is judged over 352"
+} -match glob -result "the run holds * whole cycles, and settling is judged over 480"
 
 test steady-supply-sign "a supply current out of the block is an error" -body {
     steady_test::refuse [steady_test::write steady_sign.txt -supply {{time} {expr {-180e-6}}}]
 } -match glob -result "the supply current at the end of the run is -1*uA, and must flow into the block"
 
 test steady-no-r1 "r1 must be given" -body {
-    steady::measure {{0 0.9 1e-4 0} {1e-9 0.9 1e-4 0}} {}
+    steady::measure {{0 0.9 1e-4 0 0 1.8 1.8} {1e-9 0.9 1e-4 0 0 1.8 1.8}} {vdd 1.8}
 } -returnCodes error -result "option r1 must be given"
+
+test steady-no-vdd "vdd must be given" -body {
+    steady::measure {{0 0.9 1e-4 0 0 1.8 1.8} {1e-9 0.9 1e-4 0 0 1.8 1.8}} {r1 150}
+} -returnCodes error -result "option vdd must be given"
+
+test steady-four-columns "rows without clk, ready and en are refused" -body {
+    steady::measure {{0 0.9 1e-4 0} {1e-9 0.9 1e-4 0}} {r1 150 vdd 1.8}
+} -returnCodes error -result "steady rows must hold time, v(xi), supply current, motional current, v(clk), v(ready) and v(en)"
 
 # Damaged files
 test steady-missing "a missing file is an error" -body {
@@ -151,24 +216,72 @@ test steady-empty "an empty file is an error" -body {
 } -match glob -result "no samples in *steady_empty.txt"
 
 test steady-garbled "a garbled line is an error" -body {
-    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 1e-4 0\n2e-9 0.9 1e-4 0 # end" steady_garbled.txt]
-} -match glob -result "*steady_garbled.txt:3: expected 4 columns, found 6 in '2e-9 0.9 1e-4 0 # end'"
+    steady_test::refuse [makeFile "0 0.9 1e-4 0 0 1.8 1.8\n1e-9 0.9 1e-4 0 0 1.8 1.8\n2e-9 0.9 1e-4 0 0 1.8 1.8 # end" steady_garbled.txt]
+} -match glob -result "*steady_garbled.txt:3: expected 7 columns, found 9 in '2e-9 0.9 1e-4 0 0 1.8 1.8 # end'"
 
 test steady-short-line "a line cut off in the last column is an error" -body {
-    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 1e-4 1.5e-" steady_short_line.txt]
-} -match glob -result "*steady_short_line.txt:2: '1.5e-' is not a number in '1e-9 0.9 1e-4 1.5e-'"
+    steady_test::refuse [makeFile "0 0.9 1e-4 0 0 1.8 1.8\n1e-9 0.9 1e-4 0 0 1.8 1.8e-" steady_short_line.txt]
+} -match glob -result "*steady_short_line.txt:2: '1.8e-' is not a number in '1e-9 0.9 1e-4 0 0 1.8 1.8e-'"
 
 test steady-nan "NaN in a column is an error" -body {
-    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 0.9 NaN 0" steady_nan.txt]
+    steady_test::refuse [makeFile "0 0.9 1e-4 0 0 1.8 1.8\n1e-9 0.9 1e-4 0 NaN 1.8 1.8" steady_nan.txt]
 } -match glob -result "*steady_nan.txt:2: 'NaN' is not a number *"
 
 test steady-inf "Inf in a column is an error" -body {
-    steady_test::refuse [makeFile "0 0.9 1e-4 0\n1e-9 Inf 1e-4 0" steady_inf.txt]
+    steady_test::refuse [makeFile "0 0.9 1e-4 0 0 1.8 1.8\n1e-9 Inf 1e-4 0 0 1.8 1.8" steady_inf.txt]
 } -match glob -result "*steady_inf.txt:2: 'Inf' is not a number *"
 
 test steady-backward "a time before the previous one is an error" -body {
-    steady_test::refuse [makeFile "0 0.9 1e-4 0\n2e-9 0.9 1e-4 0\n1.5e-9 0.9 1e-4 0" steady_backward.txt]
+    steady_test::refuse [makeFile "0 0.9 1e-4 0 0 1.8 1.8\n2e-9 0.9 1e-4 0 0 1.8 1.8\n1.5e-9 0.9 1e-4 0 0 1.8 1.8" steady_backward.txt]
 } -match glob -result "*steady_backward.txt:3: time 1.5e-9 is before the previous 2e-9"
+
+# Disable case after the settled run
+proc steady_test::disable {path} {
+    variable frequency
+    variable vdd
+    set figures [steady::disable [waveform::read $path 7] [list vdd $vdd period [expr {1.0 / $frequency}]]]
+    puts "  [file tail $path]: [join [lmap {name value} $figures {format "%s %.6g" $name $value}] {, }]"
+    return $figures
+}
+
+proc steady_test::stops {path} {
+    if {![catch {steady_test::disable $path} message]} {
+        return "no error"
+    }
+    puts "  [file tail $path]: $message"
+    return $message
+}
+
+test steady-disable-gated "a gate that closes as clk falls gives a whole last pulse" -body {
+    set path [steady_test::write steady_disable_gated.txt -disable gated]
+    set settled [steady_test::hand [steady_test::measure $path]]
+    set figures [steady_test::disable $path]
+    list $settled [format %.1f [dict get $figures clk_least_pct]] [dict get $figures clk_pulses]
+} -result {{} 50.0 1}
+
+test steady-disable-cut "a gate that cuts the pulse in progress is a runt" -body {
+    steady_test::stops [steady_test::write steady_disable_cut.txt -disable cut]
+} -match glob -result "clk has a runt after en falls: the pulse at 30.0* us is * ns wide, *% of the 62.5* ns period, short of 40%"
+
+test steady-disable-open "a gate that never closes fails" -body {
+    steady_test::stops [steady_test::write steady_disable_open.txt -disable open]
+} -match glob -result "clk is still high at the end of the run at 32.0* us, 2 us after en falls, so the gate does not close"
+
+test steady-disable-ready "ready that stays high fails" -body {
+    steady_test::stops [steady_test::write steady_disable_ready.txt -disable ready]
+} -match glob -result "ready is 1.8 V at the end of the run, 2* us after en falls, and must be low"
+
+test steady-disable-low "en that falls while clk is low leaves no pulse to judge" -body {
+    steady_test::stops [steady_test::write steady_disable_low.txt -disable low]
+} -match glob -result "clk is low when en falls at 29.9* us, so the disable case holds no pulse in progress"
+
+test steady-disable-none "en that never falls fails" -body {
+    steady_test::stops [steady_test::write steady_disable_none.txt]
+} -result "en never falls through 0.9 V, so the disable case did not run"
+
+test steady-disable-options "vdd and the period must be given" -body {
+    list [catch {steady::disable {{0 0.9 1e-4 0 0 1.8 1.8}} {vdd 1.8}} message] $message
+} -result {1 {option period must be given}}
 
 test steady-print "figures print as name = value lines" -body {
     steady::print {i_supply_ua 180.25 fosc_mhz 15.99760012}
@@ -192,14 +305,25 @@ test steady-unwarp-bad {a step that cannot resolve the frequency, a zero step an
     lmap arguments {{16e6 40e-9} {16e6 0} {abc 4e-9}} { catch {steady::unwarp {*}$arguments} }
 } -result {1 1 1}
 
-test steady-mean-step {the mean step over the last span} -body {
+test steady-warp-step {a fixed step warps as itself} -body {
     set rows {}
     for {set k 0} {$k <= 100} {incr k} { lappend rows [list [expr {$k * 4e-9}] 0.0] }
-    format %.3g [steady::mean_step $rows 200e-9]
+    format %.3g [steady::warp_step $rows 200e-9]
 } -result 4e-09
 
-test steady-mean-step-short {a span with one sample fails} -body {
-    steady::mean_step {{0.0 0.0} {1e-6 0.0}} 0.5e-6
+test steady-warp-step-mixed {steps of 1 ns and 4 ns in turn weigh as sqrt(13) ns} -body {
+    set rows {}
+    set time 0.0
+    for {set k 0} {$k < 100} {incr k} {
+        lappend rows [list $time 0.0]
+        set time [expr {$time + ($k % 2 ? 4e-9 : 1e-9)}]
+    }
+    lappend rows [list $time 0.0]
+    format %.4g [expr {[steady::warp_step $rows 1e-6] * 1e9}]
+} -result 3.606
+
+test steady-warp-step-short {a span with one sample fails} -body {
+    steady::warp_step {{0.0 0.0} {1e-6 0.0}} 0.5e-6
 } -returnCodes error -match glob -result {fewer than two samples*}
 
 cleanupTests

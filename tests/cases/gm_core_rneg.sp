@@ -4,7 +4,8 @@ gm_core scratch negative resistance with ideal loads
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd}
 Vref ref 0 {vdd}
-Xcore xi xo boost 0 ref pbias nbias vdd 0 gm_core
+* Enabled, with en_n on ground and enb on vdd
+Xcore xi xo boost 0 ref pbias nbias 0 vdd vdd 0 gm_core
 
 * Code 15 at cap-high plus the pad, C0, no motional arm
 Cxi xi 0 18.7p

@@ -7,14 +7,15 @@ gm_core supply current steered by the pair
 
 .param cm=0.85
 
-* Supply, boost off, pair inputs about the common mode
+* Supply, boost off, pair inputs about the common mode, enabled with en_n on
+* ground and enb on vdd
 Vdd vdd 0 dc {vdd}
 Vboost boost 0 dc 0
 Vcm cm 0 dc {cm}
 Vd vd 0 dc 0
 Eamp amp cm vd 0 0.5
 Eref ref cm vd 0 -0.5
-Xcore xi xo boost amp ref pbias nbias vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
 
 .control
 * Take the common mode from the header, if it set one

@@ -37,10 +37,10 @@ make test    # runs the unit tests, then signs off and prints the open items
 | tcl/ | complex arithmetic, specification reader, ngspice runner, corner headers, the Pierce solver, the benches' helpers and the waveform measurements |
 | sizing/ | the sizing run, which writes reports/sizing.md |
 | benches/ | ngspice benches that sign-off runs, and the Tcl drivers of the start-up and steady benches |
-| scripts/ | runs outside CI: the start-up table at every corner and the start-up timing |
+| scripts/ | runs outside CI: the start-up table at every corner, the start-up timing and the power-down hand sum |
 | checks/ | the project's own layout checks (guard rings) |
 | signoff/ | the locked specification, the sign-off configuration and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`), test inputs and planted faults |
-| reports/, doc/ | generated reports, design notes (gm_core, the detector and latch), the design-review table and the CI time table |
+| reports/, doc/ | generated reports, design notes (gm_core, the detector and latch, the buffer, clock gate and power-down), the design-review table and the CI time table |
 
 The specification is signoff/xo16m.limits.toml, a locked copy that is never edited here.

@@ -4,7 +4,7 @@ Sign-off simulates the extracted netlist, so the time that CI takes is set mostl
 
 ## Devices
 
-The counts of gm_core, C_XI and C_XO are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The detector, the latch and the glue of xo16m have no layout yet, so their counts are those of the schematic cells/xo16m.spice, one instance a finger. The rows still to come are estimates, each device a single finger or the fewest that its function allows.
+The counts of gm_core, C_XI and C_XO are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The detector, the latch, the buffer and the enable logic of xo16m have no layout yet, so their counts are those of the schematic cells/xo16m.spice, one instance a finger.
 
 | part | MOS | res_xhigh_po_0p35 | source |
 |---|---|---|---|
@@ -14,20 +14,18 @@ The counts of gm_core, C_XI and C_XO are read from the netlists that `signoff ru
 | gm_core: pair with its two dummies | 10 | | extracted |
 | gm_core: difference and regulated mirrors (MBD, MBO, MRD, MRO) | 7 | | extracted |
 | gm_core: transconductor MG | 6 | 2 (R_F in two bodies) | extracted |
+| gm_core: power-down ties (n1, ns, nbias, pbias, nreg, nbd) | 6 | | extracted |
 | C_XI: four trim switches and holders | 4 | 4 | extracted |
 | C_XO: four trim switches and holders | 4 | 4 | extracted |
 | detector: bias sink, three followers with their sinks | 7 | 2 (bias, coupling) | schematic |
-| trip comparator | 5 | | schematic |
+| trip comparator, its output inverter and two power-down ties | 9 | | schematic |
 | boost latch: reset hold, two NOR2 and the boost NOR2 | 16 | | schematic |
-| enable inverter, ready buffer and the clk tie | 7 | | schematic |
-| built so far | 81 | 13 | |
-| squaring buffer: replica, input stage, two inverters | 8 | 1 (the bias resistor) | estimate |
-| clock gate, less the clk tie and the ready buffer it replaces | 1 | | estimate |
-| power-down switches (reference, mirror gates, detector, leaker) | 6 | | estimate |
-| still to come | 15 | 1 | |
-| whole xo16m | 96 | 14 | |
+| enable: en_n, the NAND2 for enb and the pd inverter | 8 | | schematic |
+| squaring buffer: replica, input stage, two inverters, head and pull-down | 10 | 1 (R_BUF) | schematic |
+| clock gate: clocked inverter, ready inverter and the NOR2 for clk | 10 | | schematic |
+| whole xo16m | 112 | 14 | |
 
-The whole count lies within the caps of 100 and 16, with little to spare.
+The resistors lie within the cap of 16. The MOS devices exceed the cap of 100 by 12. The plan's count allowed about 76 devices besides the two arrays (about 26 for the bias, mirror and transconductor and about 50 for the rest), and the block now holds 104. The larger items are the power-down ties (9), the enable logic that keeps the bias up until the clock gate has closed (8), the clock gate with ready (10) and the comparator's output inverter (2). At about 7 us a MOS instance a time point, the 12 extra instances cost about 8% of a transient run. Getting back under the cap means drawing the PMOS mirror row with one finger a device and the pair without its dummies, which the layout of gm_core must follow. That is left open with the layout of xo16m_core.
 
 ## Start-up transient
 

@@ -12,9 +12,11 @@ xi is coupled into the node d through XCC (0.5 pF), and XRD (135 um, about 1 MOh
 | XMFP, XCPK, XMSP | peak follower (1 / 1 um) with its 1 pF hold capacitor and its sink |
 | XMFR, XMSR | replica follower, 32 times as wide, same gate level and sink: ref |
 | XMFT, XMST | trip replica, 11 times as wide: trip_ref |
-| XMCA, XMCB, XMCT, XMCD, XMCO | trip comparator, trip high once amp rises above trip_ref |
+| XMCA, XMCB, XMCT, XMCD, XMCO | trip comparator, trip_n low once amp rises above trip_ref |
+| XMTN, XMTP | output inverter with a high threshold (NMOS 0.42 / 2 um, PMOS 1 / 0.5 um): trip |
+| XMCU, XMCZ | power-down ties of cm and trip_n to vdd |
 
-Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 11 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of about 175 mV at -40 C, 207 mV at 27 C and 265 mV at 125 C, and the trip comparator fires at 81% to 86% of that. These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's input pair is 8 / 0.5 um a side, so its tail keeps its headroom at ss, -40 C.
+Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 11 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of about 175 mV at -40 C, 207 mV at 27 C and 265 mV at 125 C, and the trip comparator fires at 81% to 86% of that. These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's input pair is 8 / 0.5 um a side, so its tail keeps its headroom at ss, -40 C. Its output can fall no lower than its tail node, about 0.35 V, which lies near the threshold of the latch's NMOS at ff, -40 C. A comparator that drove the latch directly set it falsely once the buffer began to switch (at ff_cold, 262 us after en, with 24 mV at xi), so the output inverter restores trip to the rails first. The followers' drains hang from enb, so with en low amp, ref and trip_ref are pulled to vss with no current (doc/buffer.md).
 
 The gate bias is chosen for the pair's window at ss, -40 C, 1.62 V (xo16m design review, DR16). There the pair's tail must stay above about 0.1 V and device A must stay saturated below a gate level of about 1.0 V (doc/gm_core.md, section Regulation), and ref and amp sit near 0.8 V. At ff, -40 C, 1.98 V they sit near 1.07 V, inside that corner's wider window.
 
@@ -22,43 +24,43 @@ The peak detector's release is set by its sink and hold capacitor, a droop of ab
 
 ## Results on the schematic
 
-The start-up bench (benches/startup.tcl, with its deck benches/startup.sp) runs xo16m from en rising with the crystal, trim code 15 and a largest step of 4 ns, in 20 us pieces. It stops at 1.51 ms after en when the latch has not tripped, and otherwise once the peak-to-peak of xi over 2 us has moved less than 0.3% over 150 us after the trip, or at 2.5 ms. tcl/startup.tcl then measures the per-cycle envelope of v(xi), half its peak-to-peak, and judges the run: it must have settled within 0.5% over the last 150 us, and the trip must lie between 80% and 90% of the settled value. The envelope is taken on v(xi), as the specification's start-up row states it ("at xi"), and not on v(xi) - v(xo): while the boost is on, gm is far above its sustaining value and xo swings several times as far as xi, so an envelope of xi - xo would cross 90% of its settled value long before the crystal's energy does.
+The start-up bench (benches/startup.tcl, with its deck benches/startup.sp) runs xo16m from en rising with the crystal, trim code 15 and a largest step of 4 ns, in 20 us pieces. The block starts from power-down, so xi and xo first charge from about 30 mV through R_F, and the latch's hold covers that bias transient. The run stops at 1.51 ms after en when the latch has not tripped, and otherwise once settled after the trip, or at 2.5 ms. The deck judges settling as tcl/startup.tcl does: the mean of the per-cycle peak-to-peak of xi over the last 32 cycles must have moved less than 0.3% against the same mean 150 us earlier. tcl/startup.tcl then measures the per-cycle envelope of v(xi), half its peak-to-peak, and judges the run: it must have settled within 0.5% over the last 150 us, and the trip must lie between 80% and 90% of the settled value. The amplitude at the trip is read from the last whole cycle before it, because the trip switches the boost off and the bias step that follows swells the cycle it falls in by up to 10%. The envelope is taken on v(xi), as the specification's start-up row states it ("at xi"), and not on v(xi) - v(xo): while the boost is on, gm is far above its sustaining value and xo swings several times as far as xi, so an envelope of xi - xo would cross 90% of its settled value long before the crystal's energy does.
 
-The table below comes from `signoff run signoff/xo16m.toml` on the schematic (build/signoff/xo16m/spec), and reports/startup.md holds the same runs made outside sign-off by scripts/startup_table.tcl.
+The table below is reports/startup.md, which scripts/startup_table.tcl writes from runs of the bench at every corner outside sign-off. The sign-off run of the same schematic (build/signoff/xo16m/spec) gives the same figures.
 
 | corner | t_start (us) | amplitude at xi (mV) | trip (% of settled) | trip after en (us) | supply before the trip (uA) |
 |---|---|---|---|---|---|
-| tt | 477 | 201 | 84.8 | 477 | 586 |
-| tt_cold | 478 | 166 | 89.7 | 478 | 381 |
-| tt_hot | 513 | 259 | 84.7 | 513 | 928 |
-| ss_cold | error | | 96.3 | | |
-| ss_hot | error | | 94.0 | | |
-| ff_cold | 487 | 172 | 84.0 | 486 | 554 |
-| ff_hot | 611 | 267 | 80.3 | 611 | 1312 |
+| tt | 354 | 201 | 85.4 | 354 | 584 |
+| tt_cold | 344 | 167 | 88.6 | 344 | 386 |
+| tt_hot | 401 | 260 | 86.1 | 401 | 914 |
+| ss_cold | error | | 93.5 | | |
+| ss_hot | 428 | 253 | 87.9 | 428 | 680 |
+| ff_cold | 345 | 172 | 85.8 | 345 | 544 |
+| ff_hot | 472 | 268 | 81.3 | 472 | 1315 |
 
-At ss_cold and ss_hot the bench ends with an error, as it must, because the trip comes at 96% and 94% of the settled amplitude. The detector's own trip point lies at 81% to 86% of its balance point at every corner (a ramp of a clean 16 MHz swing into the detector alone), so the spread comes from where the loop settles. At the ss corners, at 1.62 V, the loop settles 10% to 13% below the detector's balance, and within 5% of it elsewhere. With a proportional loop of this gain, the settled amplitude moves with the share of the pair's tail that the transconductor needs. The designs tried on the way, in scratch runs that are not kept, were a single-sided pair of gain 16 (the band held at 2 of the 4 corners run), the difference mirror at gain 32 (3 of 6) and at gain 64 (3 of 6), and this one, which adds a faster trip comparator (5 of 7), each with its trip replica set anew. A higher loop gain, for example an integrating stage in the regulation path, would remove the offset, at the cost of a second slow pole that must be damped against the crystal envelope.
+At ss_cold the bench ends with an error, as it must, because the trip comes at 93.5% of the settled amplitude. The detector's own trip point lies at 81% to 86% of its balance point at every corner (a ramp of a clean 16 MHz swing into the detector alone), so the spread comes from where the loop settles. At ss_cold, at 1.62 V, the loop settles about 10% below the detector's balance, and within 5% of it at the other corners. With a proportional loop of this gain, the settled amplitude moves with the share of the pair's tail that the transconductor needs. The designs tried on the way, in scratch runs that are not kept, were a single-sided pair of gain 16 (the band held at 2 of the 4 corners run), the difference mirror at gain 32 (3 of 6) and at gain 64 (3 of 6), and this one, which adds a faster trip comparator (5 of 7, and 6 of 7 once the comparator drove the latch through an inverter and the trip was read before the bias step). A higher loop gain, for example an integrating stage in the regulation path, would remove the offset, at the cost of a second slow pole that must be damped against the crystal envelope.
 
-The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node and the latch to their settled states. It runs in 10 us pieces until the peak-to-peak of xi and the mean supply current over 2 us have each moved less than 0.4% over 20 us, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% and measures over the last 20 us. The same sign-off run gave these figures.
+The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node and the latch to their settled states. It runs in 10 us pieces until the rms swing of xi and the mean supply current over 2 us have each moved less than 0.25% over 20 us, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% over windows of whole cycles and measures over the last 20 us. It then stops on a rising edge of clk, drops en there and runs 2 us more, and fails when any clk pulse that ends after en falls is shorter than 40% of a period, when clk does not stay low, or when ready does not fall (tcl/clockout.tcl). The supply reaches the block through a bench filter of 10 ohm and 10 nF, because the 4 ns steps integrate the current pulses of the clock edges with an error of about 2.5% (114.3 uA against 117.1 uA at tt). The settling test compares 10 us means, because 2 us means of the supply wander by about 0.5% at tt_cold. The table below comes from runs of `tclsh benches/steady.tcl -corner C` at each corner.
 
-| corner | supply (uA) | amplitude at xi (mV) | drive in R1 (uW) | fosc (MHz) |
-|---|---|---|---|---|
-| tt | 109.4 | 200.5 | 13.8 | 15.99955 |
-| tt_cold | 88.4 | 166.1 | 9.5 | 15.99951 |
-| tt_hot | 149.8 | 258.8 | 23.6 | 15.99899 |
-| ss_cold | 95.2 | 159.2 | 10.3 | 15.99932 |
-| ss_hot | 155.8 | 251.9 | 26.0 | 15.99942 |
-| ff_cold | 86.5 | 171.7 | 8.6 | 15.99979 |
-| ff_hot | 158.8 | 267.0 | 21.5 | 15.98408 |
+| corner | supply (uA) | duty (%) | amplitude at xi (mV) | drive in R1 (uW) | fosc (MHz) |
+|---|---|---|---|---|---|
+| tt | 117.1 | 51.17 | 200.5 | 13.7 | 16.00028 |
+| tt_cold | 93.9 | 52.26 | 166.3 | 9.4 | 16.00051 |
+| tt_hot | 159.1 | 50.23 | 259.9 | 23.5 | 16.00029 |
+| ss_cold | 97.8 | 50.45 | 159.8 | 10.4 | 15.99999 |
+| ss_hot | 160.7 | 52.98 | 252.4 | 25.7 | 16.00034 |
+| ff_cold | 95.3 | 50.07 | 171.9 | 8.5 | 16.00073 |
+| ff_hot | 176.9 | 48.87 | 267.8 | 21.3 | 16.00108 |
 
-Over the 20 mismatch samples at tt the supply lies between 101 and 118 uA. The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping at the run's mean step. That leaves an error of up to about 1000 ppm where the step varies, as at ff_hot, so fosc_mhz is a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
+The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping. Because the steps are cut at the clock's edges, the step that sets the warping is sqrt(sum h^3 / sum h) over the settled span, not the mean step. fosc_mhz is still a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
 
 ### Checks of the figures
 
-The start-up bench at tt with a largest step of 1 ns gave t_start = 458.3 us against 477.4 us at 4 ns (+4.2%) and 202.5 mV against 200.8 mV, with `tclsh benches/startup.tcl -corner tt -step 1e-9` and `tclsh benches/startup.tcl -corner tt`. The start-up row keeps a margin of at least 59% at every corner that measured, far more than three times that 4.2%, so the bench keeps the 4 ns step.
+The start-up bench at tt with a largest step of 1 ns gave t_start = 342.5 us against 354.3 us at 4 ns (+3.4%) and 202.4 mV against 201.2 mV, with `tclsh benches/startup.tcl -corner tt -step 1e-9` and `tclsh benches/startup.tcl -corner tt`. The start-up row keeps a margin of at least 68% at every corner that measured, far more than three times that difference, so the bench keeps the 4 ns step. Note that this holds only while the buffer's edges are near 1 ns (doc/buffer.md).
 
-The steady current at tt, 109.4 uA, is compared with a hand estimate from the settled amplitude and the transconductor's gm. The closed form for an ideal transconductance with C1 = C2 = 16.9 pF and C3 = 2.3 pF gives a critical gm of 0.70 mS, and a hand allowance of 7% for the output conductances at the settled current makes it about 0.75 mS. For a device in weak inversion the fundamental over the mean current is 2 I1(x) / I0(x) at x = A / nUt, and with A = 200 mV and nUt = 34 mV that ratio is 1.82, so the mean current is 0.75 mS x 0.2 V / 1.82 = 82 uA. The fixed branches, the supply with the pair steered wholly to its B side, draw 33.9 uA (sizing/admittance.sp at tt). The sum, 116 uA, lies 6% above the bench. The sizing run's large-signal model (sizing::settled, with the device's gds kept at the zero-amplitude current) gives 106 uA for MG and 140 uA in all, which errs high as its report says.
+The steady current at tt was compared, before the buffer existed, with a hand estimate from the settled amplitude and the transconductor's gm. The closed form for an ideal transconductance with C1 = C2 = 16.9 pF and C3 = 2.3 pF gives a critical gm of 0.70 mS, and a hand allowance of 7% for the output conductances at the settled current makes it about 0.75 mS. For a device in weak inversion the fundamental over the mean current is 2 I1(x) / I0(x) at x = A / nUt, and with A = 200 mV and nUt = 34 mV that ratio is 1.82, so the mean current is 0.75 mS x 0.2 V / 1.82 = 82 uA. The fixed branches, the supply with the pair steered wholly to its B side, draw 33.9 uA (sizing/admittance.sp at tt). The sum, 116 uA, lay 6% above the bench's 109.4 uA then. The buffer now adds about 6 uA at tt (the replica and input stage about 2.5 uA, the 100 fF load on clk 2.9 uA and the rest of the chain about 1 uA), which makes the estimate 122 uA against the bench's 117.1 uA.
 
-The start-up bench at trim code 0 was run at ss_cold and ff_cold, the corners with the shortest hold (33 us and 43 us), with `tclsh benches/startup.tcl -corner ss_cold -trim 0` and the same for ff_cold. At ff_cold the trip came at 583 us after en, at 85.8% of the settled amplitude. At ss_cold the bench ended with the same error as at code 15, the trip at 92.9% of the settled amplitude. Neither run tripped while the detector was settling (xo16m design review, R2-1). Note that en does not yet switch the bias off, so xi carries no bias transient at enable. Once power-down exists, the code 0 run must be repeated.
+The start-up bench at trim code 0 was run at ss_cold and ff_cold, the corners with the shortest hold (33 us and 43 us), from power-down, with `tclsh benches/startup.tcl -corner ss_cold -trim 0` and the same for ff_cold. At ff_cold the trip came at 408.6 us after en, at 87.2% of the settled amplitude. At ss_cold it came at 365.2 us after en, and the bench ended with the same error as at code 15, the trip at 90.75% of the settled amplitude. Neither run tripped while xi and the detector were settling from power-down (xo16m design review, R2-1).
 
 ## Boost latch
 
@@ -67,7 +69,7 @@ The start-up bench at trim code 0 was run at ss_cold and ff_cold, the corners wi
 | hold | high while en is low, and for a delay after en rises or after power-on |
 | tripped | set by trip, reset with priority by hold |
 | boost | en and not tripped |
-| ready | tripped, through two inverters in xo16m until the buffer exists |
+| ready | g of the clock gate, which follows tripped at the next low phase of clk (doc/buffer.md) |
 
 The latch is two NOR gates, tripped = NOR(hold, tripped_b) and tripped_b = NOR(trip, tripped), so hold wins over trip. boost is NOR(en_n, tripped). Every state is set by a level, never by an edge, so with en tied high while vdd ramps the latch comes up reset and the boost on (xo16m design review, DR4).
 

@@ -4,6 +4,8 @@ gm_core holds the bias, the regulated mirror and the transconductor of xo16m. A 
 
 With no amplitude, ref lies above amp, the whole tail flows through A and the regulated current is at its largest. As the amplitude grows past the detector's reference, B takes over the tail, and at balance the two sides cancel in MRD, so the regulated current falls to nothing. The supply then carries only the fixed branches (the reference's legs, the fold feed, the tail and the leaker) and the regulated output, so the regulation lowers the supply current rather than diverting it. Because the difference doubles the slope and the mirror has a gain of 64, the loop's equilibrium lies within a few nUt of the detector's balance at every corner.
 
+While en is low, en_n is high and enb low. Six small ties then hold every mirror gate and the start-up sense node at its rail (n1, ns and nbias at vss, pbias, nreg and nbd at vdd), and MSL is off, so the reference, the mirrors and MSK are all off.
+
 | pin | direction | function |
 |---|---|---|
 | xi | analog | crystal, gate of MG |
@@ -13,10 +15,12 @@ With no amplitude, ref lies above amp, the whole tail flows through A and the re
 | ref | input | pair gate A, the detector's reference |
 | pbias | output | PMOS mirror gate, for the detector and the latch |
 | nbias | output | NMOS mirror gate, for the detector's sinks |
+| en_n | input | power-down when high, which ties n1, ns and nbias to vss and turns MSL off |
+| enb | input | complement of en_n, which ties pbias, nreg and nbd to vdd while low |
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
 
-The schematic is cells/gm_core.spice. It contains kit devices only, one instance a drawn finger or resistor body, so it holds the same 38 MOS and 3 res_xhigh_po_0p35 instances as the extracted layout.
+The schematic is cells/gm_core.spice. It contains kit devices only, one instance a drawn finger or resistor body, so it holds the same 44 MOS and 3 res_xhigh_po_0p35 instances as the extracted layout.
 
 ## Hand calculation
 
@@ -63,20 +67,20 @@ Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35. Its b
 
 ### Start-up and feedback
 
-The leaker MSL is a PMOS of 0.42 / 20 um with its gate on vss. It pulls ns up at power-on, so MSK pulls pbias down and the reference starts, and MSN, which has MN1's size and gate, then holds ns near 12 to 27 mV, far below MSK's threshold. It replaces the first gm_core's start-up resistor, which saves two resistor bodies and about 2 uA.
+The leaker MSL is a PMOS of 0.42 / 20 um with its gate on en_n, which is low while the block is enabled. It pulls ns up at power-on, so MSK pulls pbias down and the reference starts, and MSN, which has MN1's size and gate, then holds ns near 12 to 27 mV, far below MSK's threshold. It replaces the first gm_core's start-up resistor, which saves two resistor bodies and about 2 uA.
 
 R_F is two bodies of 67.5 um (0.99 MOhm). Across the crystal port it adds about X^2 / R_F = 1.2 ohm of loss, with X about 1.1 kOhm at ss, -40 C, and R_F C_XI is about 18 us. It is split in two so that the column of resistors is no taller than the devices beside it.
 
 ## Devices
 
-Dummies stand only at the ends of the pair, whose offset sets the regulated amplitude. Every other row has none. Each row sits in a guard ring shared by its block: the transconductor, the reference with the fold and the boost switch, the pair, the resistors, and the PMOS rows in one n-well.
+Dummies stand only at the ends of the pair, whose offset sets the regulated amplitude. Every other row has none. Each row sits in a guard ring shared by its block: the transconductor, the reference with the fold, the boost switch and the NMOS ties, the pair, the resistors, and the PMOS rows with the PMOS ties in one n-well.
 
 | group | drain, gate, source | finger W (um) | L (um) | fingers |
 |---|---|---|---|---|
 | MN1 | n1, n1, vss | 2 | 6.2 | 1 |
 | MSN | ns, n1, vss | 2 | 6.2 | 1 |
 | MN2 | pbias, n1, nr | 32 | 6.2 | 1 |
-| MSL | ns, vss, vdd | 0.42 | 20 | 1 |
+| MSL | ns, en_n, vdd | 0.42 | 20 | 1 |
 | MSK | pbias, ns, vss | 0.42 | 0.5 | 1 |
 | MPT, MP2, MP1 | nbias, pbias, n1; gate pbias, source vdd | 8 | 0.5 | 2 each |
 | MF | nbias, nbias, vss | 5 | 1 | 1 |
@@ -89,6 +93,12 @@ Dummies stand only at the ends of the pair, whose offset sets the regulated ampl
 | MRD | nreg, nreg, vdd | 2.2 | 0.5 | 1 |
 | MRO | xo, nreg, vdd | 35 | 0.5 | 4 |
 | MG | xo, xi, vss | 40 | 0.3 | 6 |
+| MXN1 | n1, en_n, vss | 0.42 | 0.5 | 1 |
+| MXNS | ns, en_n, vss | 0.42 | 0.5 | 1 |
+| MXNB | nbias, en_n, vss | 0.42 | 0.5 | 1 |
+| MXPB | pbias, enb, vdd | 0.42 | 0.5 | 1 |
+| MXPR | nreg, enb, vdd | 0.42 | 0.5 | 1 |
+| MXPD | nbd, enb, vdd | 0.42 | 0.5 | 1 |
 
 | resistor | from, to | bodies | body length (um) | typical value |
 |---|---|---|---|---|
@@ -97,7 +107,7 @@ Dummies stand only at the ends of the pair, whose offset sets the regulated ampl
 
 Every resistor is res_xhigh_po_0p35 with its third terminal on vss.
 
-The layout, cells/gm_core.tcl, has the transconductor, the reference block and the pair in the left column and the resistors, side by side, with the PMOS rows above them in the right column. Every pin reaches a met1 bus on its column's outer side, and straps below join the nets that both columns carry. vdd reaches only the right bus, which carries its port. The cell is 10,155 um2 in the sign-off run that checked it, larger than the first gm_core's 9,215 um2 because the single wide fingers stand in tall rows.
+The layout, cells/gm_core.tcl, has the transconductor, the reference block and the pair in the left column and the resistors, side by side, with the PMOS rows above them in the right column. The NMOS ties stand at the top of the reference block. The PMOS ties stand beside MRO in the n-well, between its source rail and its gate track, where MRO has no met2, so they add no height. Every pin reaches a met1 bus on its column's outer side, and straps below join the nets that both columns carry. vdd and enb reach only the right bus, which carries their ports. en_n reaches both buses, because MSL is in the n-well, and its port is on the left. The cell is 10,482 um2 in the sign-off run that checked it, larger than the first gm_core's 9,215 um2 because the single wide fingers stand in tall rows.
 
 ## Results at the seven corners
 

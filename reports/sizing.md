@@ -28,7 +28,7 @@ The load capacitors are the emitted arrays at each corner's MIM model. rneg is -
 |---|---|---|---|---|---|---|---|---|
 | tt | 15 | 15.50 | 15.50 | 1606 | -2.7 | 15.04 | 0.664 | 33.6% |
 | tt | 0 | 12.53 | 12.53 | 1480 | +21.7 | 18.07 | 0.589 | 41.1% |
-| tt_cold | 15 | 15.50 | 15.50 | 1613 | -3.4 | 13.96 | 0.710 | 29.0% |
+| tt_cold | 15 | 15.50 | 15.50 | 1613 | -3.4 | 13.95 | 0.710 | 29.0% |
 | tt_cold | 0 | 12.53 | 12.53 | 1555 | +20.9 | 16.99 | 0.637 | 36.3% |
 | tt_hot | 15 | 15.50 | 15.50 | 1532 | -1.3 | 15.37 | 0.593 | 40.7% |
 | tt_hot | 0 | 12.54 | 12.54 | 1355 | +23.2 | 18.09 | 0.516 | 48.4% |
@@ -69,9 +69,9 @@ The regulation loop holds the amplitude at xi near 300 mV. The critical gm is th
 | tt_cold | 0.877 | 132 | 142 | 431 | 25.1 | 167 |
 | tt_hot | 1.007 | 151 | 169 | 981 | 49.8 | 219 |
 | ss_cold | 0.967 | 145 | 157 | 328 | 19.5 | 176 |
-| ss_hot | 1.067 | 160 | 180 | 734 | 37.6 | 217 |
+| ss_hot | 1.067 | 160 | 180 | 734 | 37.7 | 218 |
 | ff_cold | 0.823 | 123 | 133 | 576 | 33.7 | 167 |
-| ff_hot | 1.002 | 150 | 169 | 1351 | 69.3 | 238 |
+| ff_hot | 1.002 | 150 | 169 | 1351 | 69.4 | 238 |
 
 The highest settled supply of gm_core is 238 uA, at ff_hot, against the specification's 250 uA for the whole block, which still has to carry the detector and the buffer.
 At every corner the largest regulated current exceeds the settled current, so the loop can hold the amplitude.
@@ -98,12 +98,12 @@ G is the fall of the regulated output (the four XMRO fingers) per volt of vd = a
 | tt_hot | 1.23 | -20.5 | 8382 | 46788 | 20.3 | 2.31 |
 | ss_cold | 1.12 | -38.0 | 4251 | 21640 | 45.2 | 3.40 |
 | ss_hot | 1.05 | -27.8 | 6644 | 31864 | 30.3 | 2.80 |
-| ff_cold | 1.55 | -20.5 | 7139 | 50224 | 18.9 | 2.23 |
-| ff_hot | 1.40 | -15.1 | 10868 | 69288 | 13.4 | 1.90 |
+| ff_cold | 1.55 | -20.5 | 7139 | 50223 | 18.9 | 2.23 |
+| ff_hot | 1.40 | -15.1 | 10868 | 69287 | 13.4 | 1.90 |
 
 The model leaves out the fall of the transconductor's large-signal gm as the amplitude grows at a fixed current, which is a second, undelayed path from the amplitude to rneg and adds damping. It also leaves out the pair's nonlinearity, because G is taken at one point, while the gain changes across the swing of vd that a large step covers. The device's capacitances and gds stay at the largest regulated current, as for the critical gm.
 
-The start-up bench at tt (`tclsh benches/startup.tcl -corner tt`) settles at 201 mV. The xi envelope approaches that value with a time constant of 8.7 us, fitted to ln(E_settled - E) over 1 us bins from 0.5 to 7.5 us after the trip, while the gap falls from 6.4% to 2.8% of the settled value. The model gives 23.9 us at tt, 2.74 times the bench's.
+The start-up bench at tt (`tclsh benches/startup.tcl -corner tt`) settles at 201 mV. The xi envelope approaches that value with a time constant of 7.6 us, fitted to ln(E_settled - E) over 1 us bins from 0.5 to 7.5 us after the trip, while the gap falls from 6.2% to 2.1% of the settled value. The model gives 23.9 us at tt, 3.17 times the bench's.
 The two disagree by more than a factor of two.
 Note that the bench settles at 201 mV, and the model is taken at the planned 300 mV.
 
