@@ -82,7 +82,8 @@ specification in use, minor ones could hide a fault or cost margin.
      - The start-up bench stops once settled; trim bits are single MIM devices; doc/ci_time.md
        keeps a timed table from a two-core run.
      - doc/ci_time.md
-     - open (no transient bench exists yet)
+     - open (the two-core run of .ci/run takes 56 minutes on the schematic, over the budget of 45
+       and within 60; the extracted xo16m must be timed again)
    * - DR8
      - The loop gain Zf12 gm evaluated in the drain-common frame is several times too large.
      - minor
@@ -97,8 +98,8 @@ specification in use, minor ones could hide a fault or cost margin.
      - The input is biased from a shorted replica inverter.
      - duty and duty_mc rows; tests/buffer_duty.test (the measured duty against a hand figure from
        the amplitude at the buffer input and the trip point, at tt)
-     - covered on the schematic: the steady bench gives duty_pct within 45% to 55% at every corner
-       (doc/buffer.md); the rows wait for the layout
+     - covered on the schematic: the steady bench gives duty_pct from 48.9% to 53.0% at every corner
+       and from 49.9% to 52.6% over the 20 samples (doc/buffer.md); the rows wait for the layout
    * - DR10
      - Sizing the regulated branch to the current row could tempt weakening the design so that
        the no_boost fault is caught.
@@ -193,8 +194,9 @@ specification in use, minor ones could hide a fault or cost margin.
      - serious
      - The steady bench is budgeted at 2 minutes a run, preset at each corner's settled state.
      - doc/ci_time.md; the steady bench's settle test
-     - covered: the steady bench runs 30 to 110 us from its preset, well within 2 minutes a run on
-       the schematic (doc/ci_time.md)
+     - open (with the buffer, the steady runs take 90 to 198 s each in the two-core CI run, and
+       140 to 320 us of simulated time from the preset, so several exceed 2 minutes a run on the
+       schematic; doc/ci_time.md)
    * - RM5
      - Stopping every start-up run at 1.51 ms reports 1510 for a run that tripped and would pass.
      - serious

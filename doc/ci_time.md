@@ -47,37 +47,37 @@ A 2 ns step moves the 0.9 V time by less than 1% and a 4 ns step by 4%. The star
 
 ## Transient benches
 
-Sign-off runs the start-up bench at the seven corners and the steady bench at the seven corners and at 20 mismatch samples at tt, each run on one thread. The run times below come from the file times of each run's folder in a `signoff run signoff/xo16m.toml` on this machine, with eight runs side by side on eight cores, so they are somewhat longer than a run alone.
+Sign-off runs the start-up bench at the seven corners and the steady bench at the seven corners and at 20 mismatch samples at tt, each run on one thread. The run times below come from the file times of each run's folder in the sign-off run of the timed CI run below, two runs side by side on two cores, and the time points from each run's log.
 
 | bench | runs | run time (s) | time points | budget a run |
 |---|---|---|---|---|
-| startup | 7 corners | 152 to 220 | 166,000 to 231,000 | 8 minutes |
-| steady | 7 corners and 20 samples | 35 to 67 | 36,000 to 80,000 | 2 minutes |
+| startup | 7 corners | 281 to 346 | 158,000 to 204,000 | 8 minutes |
+| steady | 7 corners and 20 samples | 90 to 198 | 47,000 to 98,000 | 2 minutes |
 
-Both fit their budgets on the schematic. The extracted netlist adds the wiring's capacitance and, for xo16m, its resistance, so the budgets must be measured again once xo16m is laid out.
+The start-up runs fit their budget on the schematic. The steady runs do not: ss_cold took 198 s and its run 320 us to settle, and several others took over 120 s. The steady preset charges the motional arm to a little below the expected amplitude, and the regulated current then settles with a tail of about 50 us, so the run length is set by the time to get within 0.35% over 20 us. Presetting the amplitude and the detector's peak node at their settled values should shorten it. That has not been tried. The extracted netlist adds the wiring's capacitance and, for xo16m, its resistance, so the budgets must be measured again once xo16m is laid out.
 
 ## Timed CI run
 
-The whole of `.ci/run` took 1379 s (23 minutes) of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit d2b03db beside a copy of shared/, on 2026-12-22. It ended with SIGNOFF OPEN, every failure being on signoff/pending. That is within the budget of 45 minutes on two cores.
+The whole of `.ci/run` took 3374 s (56 minutes) of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 745d704 beside a copy of shared/, on 2026-12-22. It ended with SIGNOFF OPEN, every failure being on signoff/pending. That exceeds the budget of 45 minutes on two cores and stays within 60. The items that set it are the steady bench's 27 runs (about 3,250 core-seconds), the start-up bench's 7 runs (about 2,150 core-seconds) and the no_boost fault's untripped start-up run to 1.51 ms.
 
-The steps before sign-off were then timed one by one in the same clone, again under `taskset -c 0,1`, starting from `make clean`. Sign-off took the rest, about 1250 s.
+The steps before sign-off are read from the same run's log.
 
 | step | wall time (s) |
 |---|---|
-| `make` (every GDS, the emitted netlists and reports/sizing.md) | 35 |
-| `tclsh tests/all.tcl` (326 tests, with their Magic and ngspice runs) | 95 |
+| `make clean` and `make` (every GDS, the emitted netlists and reports/sizing.md) | 32 |
+| `tclsh tests/all.tcl` (497 tests, with their Magic and ngspice runs) | 121 |
 | `make guard-rings` (the guard-ring check on seven layouts) | 1 |
-| `signoff run signoff/xo16m.toml`, by difference | about 1250 |
+| `signoff run signoff/xo16m.toml`, by difference | about 3220 |
 
 The sign-off log gives each check's own time. Its checks run side by side, so these times overlap and do not add up to the total.
 
 | check | items | time (s) |
 |---|---|---|
 | lock | 3 | 0 |
-| drc (Magic's full deck and the KLayout deck) | 8 cells | 11 |
-| lvs | 8 cells | 9 |
-| pex | 8 cells | 9 |
-| spec (yin and loop at seven corners, startup at seven, steady at seven and 20 samples, all on the schematic) | 18 items | 1025 |
-| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing, no_boost) | 5 | 244 |
+| drc (Magic's full deck and the KLayout deck) | 8 cells | 14 |
+| lvs | 8 cells | 297 |
+| pex | 8 cells | 297 |
+| spec (yin, loop, pd and ramp, startup at seven corners, steady at seven and 20 samples, all on the schematic) | 20 items | 2784 |
+| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing, no_boost, async_clock_stop) | 6 | 432 |
 
 The transient benches take most of the time. On the extracted xo16m they will cost more, so this table is to be renewed once xo16m is laid out.

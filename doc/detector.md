@@ -26,7 +26,7 @@ The peak detector's release is set by its sink and hold capacitor, a droop of ab
 
 The start-up bench (benches/startup.tcl, with its deck benches/startup.sp) runs xo16m from en rising with the crystal, trim code 15 and a largest step of 4 ns, in 20 us pieces. The block starts from power-down, so xi and xo first charge from about 30 mV through R_F, and the latch's hold covers that bias transient. The run stops at 1.51 ms after en when the latch has not tripped, and otherwise once settled after the trip, or at 2.5 ms. The deck judges settling as tcl/startup.tcl does: the mean of the per-cycle peak-to-peak of xi over the last 32 cycles must have moved less than 0.3% against the same mean 150 us earlier. tcl/startup.tcl then measures the per-cycle envelope of v(xi), half its peak-to-peak, and judges the run: it must have settled within 0.5% over the last 150 us, and the trip must lie between 80% and 90% of the settled value. The amplitude at the trip is read from the last whole cycle before it, because the trip switches the boost off and the bias step that follows swells the cycle it falls in by up to 10%. The envelope is taken on v(xi), as the specification's start-up row states it ("at xi"), and not on v(xi) - v(xo): while the boost is on, gm is far above its sustaining value and xo swings several times as far as xi, so an envelope of xi - xo would cross 90% of its settled value long before the crystal's energy does.
 
-The table below is reports/startup.md, which scripts/startup_table.tcl writes from runs of the bench at every corner outside sign-off. The sign-off run of the same schematic (build/signoff/xo16m/spec) gives the same figures.
+The table below is reports/startup.md, which scripts/startup_table.tcl writes from runs of the bench at every corner outside sign-off. The sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures.
 
 | corner | t_start (us) | amplitude at xi (mV) | trip (% of settled) | trip after en (us) | supply before the trip (uA) |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below is reports/startup.md, which scripts/startup_table.tcl writes fr
 
 At ss_cold the bench ends with an error, as it must, because the trip comes at 93.5% of the settled amplitude. The detector's own trip point lies at 81% to 86% of its balance point at every corner (a ramp of a clean 16 MHz swing into the detector alone), so the spread comes from where the loop settles. At ss_cold, at 1.62 V, the loop settles about 10% below the detector's balance, and within 5% of it at the other corners. With a proportional loop of this gain, the settled amplitude moves with the share of the pair's tail that the transconductor needs. The designs tried on the way, in scratch runs that are not kept, were a single-sided pair of gain 16 (the band held at 2 of the 4 corners run), the difference mirror at gain 32 (3 of 6) and at gain 64 (3 of 6), and this one, which adds a faster trip comparator (5 of 7, and 6 of 7 once the comparator drove the latch through an inverter and the trip was read before the bias step). A higher loop gain, for example an integrating stage in the regulation path, would remove the offset, at the cost of a second slow pole that must be damped against the crystal envelope.
 
-The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node and the latch to their settled states. It runs in 10 us pieces until the rms swing of xi and the mean supply current over 2 us have each moved less than 0.25% over 20 us, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% over windows of whole cycles and measures over the last 20 us. It then stops on a rising edge of clk, drops en there and runs 2 us more, and fails when any clk pulse that ends after en falls is shorter than 40% of a period, when clk does not stay low, or when ready does not fall (tcl/clockout.tcl). The supply reaches the block through a bench filter of 10 ohm and 10 nF, because the 4 ns steps integrate the current pulses of the clock edges with an error of about 2.5% (114.3 uA against 117.1 uA at tt). The settling test compares 10 us means, because 2 us means of the supply wander by about 0.5% at tt_cold. The table below comes from runs of `tclsh benches/steady.tcl -corner C` at each corner.
+The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node and the latch to their settled states. It runs in 10 us pieces until the rms swing of xi and the mean supply current over 2 us have each moved less than 0.25% over 20 us, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% over windows of whole cycles and measures over the last 20 us. It then stops on a rising edge of clk, drops en there and runs 2 us more, and fails when any clk pulse that ends after en falls is shorter than 40% of a period, when clk does not stay low, or when ready does not fall (tcl/clockout.tcl). The supply reaches the block through a bench filter of 10 ohm and 10 nF, because the 4 ns steps integrate the current pulses of the clock edges with an error of about 2.5% (114.3 uA against 117.1 uA at tt). The settling test compares 10 us means, because 2 us means of the supply wander by about 0.5% at tt_cold. The table below comes from runs of `tclsh benches/steady.tcl -corner C` at each corner, and the sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures.
 
 | corner | supply (uA) | duty (%) | amplitude at xi (mV) | drive in R1 (uW) | fosc (MHz) |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a pres
 | ff_cold | 95.3 | 50.07 | 171.9 | 8.5 | 16.00073 |
 | ff_hot | 176.9 | 48.87 | 267.8 | 21.3 | 16.00108 |
 
-The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping. Because the steps are cut at the clock's edges, the step that sets the warping is sqrt(sum h^3 / sum h) over the settled span, not the mean step. fosc_mhz is still a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
+Over the 20 mismatch samples at tt in that sign-off run the supply lies between 107 and 127 uA and the duty cycle between 49.9% and 52.6%. The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping. Because the steps are cut at the clock's edges, the step that sets the warping is sqrt(sum h^3 / sum h) over the settled span, not the mean step. fosc_mhz is still a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
 
 ### Checks of the figures
 

@@ -4,7 +4,7 @@ gm_core holds the bias, the regulated mirror and the transconductor of xo16m. A 
 
 With no amplitude, ref lies above amp, the whole tail flows through A and the regulated current is at its largest. As the amplitude grows past the detector's reference, B takes over the tail, and at balance the two sides cancel in MRD, so the regulated current falls to nothing. The supply then carries only the fixed branches (the reference's legs, the fold feed, the tail and the leaker) and the regulated output, so the regulation lowers the supply current rather than diverting it. Because the difference doubles the slope and the mirror has a gain of 64, the loop's equilibrium lies within a few nUt of the detector's balance at every corner.
 
-While en is low, en_n is high and enb low. Six small ties then hold every mirror gate and the start-up sense node at its rail (n1, ns and nbias at vss, pbias, nreg and nbd at vdd), and MSL is off, so the reference, the mirrors and MSK are all off.
+While the block is off, en_n is high and enb low (in xo16m they are driven by pd and by enb = en or ready, so the bias stays up after en falls until the clock gate has closed; doc/buffer.md). Six small ties then hold every mirror gate and the start-up sense node at its rail (n1, ns and nbias at vss, pbias, nreg and nbd at vdd), and MSL is off, so the reference, the mirrors and MSK are all off.
 
 | pin | direction | function |
 |---|---|---|
