@@ -28,30 +28,6 @@ proc clockout::Column {rows column} {
     }
 }
 
-# List the crossings of a level from one time to another as pairs of time and direction
-#
-# A sample at or above the level counts as high, as in waveform::rising, so
-# the crossings alternate. The direction is 1 for a rise and 0 for a fall.
-proc clockout::edges {rows column level from to} {
-    set edges {}
-    set previous_time ""
-    set previous_value ""
-    foreach row [lrange $rows [waveform::index $rows $from] end] {
-        set time [lindex $row 0]
-        if {$time > $to} {
-            break
-        }
-        set value [lindex $row $column]
-        if {$previous_time ne "" && ($previous_value < $level) != ($value < $level)} {
-            lappend edges [list [expr {$previous_time + ($time - $previous_time)
-                * ($level - $previous_value) / ($value - $previous_value)}] [expr {$value >= $level}]]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $edges
-}
-
 # Measure the duty cycle of a clock over the whole cycles in a window
 #
 # The span runs from the first rising crossing in the window to the last, and
@@ -73,7 +49,7 @@ proc clockout::duty {rows column options} {
     set window [format "from %.6g us to %.6g us" [expr {$from * 1e6}] [expr {$to * 1e6}]]
 
     # Keep the crossings from the first rise to the last
-    set edges [edges $rows $column $level $from $to]
+    set edges [waveform::edges $rows $column $level $from $to]
     set rises [lsearch -exact -index 1 -all $edges 1]
     if {![llength $rises]} {
         error [format "the clock never rises through %g V %s" $level $window]
@@ -142,7 +118,7 @@ proc clockout::runt {rows column level fall period} {
     set rise [expr {[lindex $rows 0 $column] >= $level ? "before" : ""}]
     set pulses {}
     set last_edge ""
-    foreach edge [edges $rows $column $level $start_time $end_time] {
+    foreach edge [waveform::edges $rows $column $level $start_time $end_time] {
         lassign $edge time direction
         set last_edge $time
         if {$direction} {

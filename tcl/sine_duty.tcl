@@ -71,7 +71,7 @@ proc sine_duty::levels {rows input clock level from to} {
     # Sort the input's values by the direction of each clock edge
     set rising {}
     set falling {}
-    foreach edge [clockout::edges $rows $clock $level $from $to] {
+    foreach edge [waveform::edges $rows $clock $level $from $to] {
         lassign $edge time direction
         if {$direction} {
             lappend rising [Value $rows $input $time]

@@ -315,9 +315,13 @@ proc waveform::At {rows column index time} {
     return [expr {$before + ($after - $before) * ($time - $before_time) / ($after_time - $before_time)}]
 }
 
-# List the times that a column rises through a level from one time to another
-proc waveform::rising {rows column level from to} {
-    set times {}
+# List the crossings of a level from one time to another as pairs of time and direction
+#
+# A sample at or above the level counts as high, so the crossings alternate.
+# The time is interpolated between the two samples, and the direction is 1
+# for a rise and 0 for a fall.
+proc waveform::edges {rows column level from to} {
+    set edges {}
     set previous_time ""
     set previous_value ""
     foreach row [lrange $rows [index $rows $from] end] {
@@ -326,12 +330,24 @@ proc waveform::rising {rows column level from to} {
             break
         }
         set value [lindex $row $column]
-        if {$previous_time ne "" && $previous_value < $level && $value >= $level} {
-            lappend times [expr {$previous_time + ($time - $previous_time)
-                * ($level - $previous_value) / ($value - $previous_value)}]
+        if {$previous_time ne "" && ($previous_value < $level) != ($value < $level)} {
+            lappend edges [list [expr {$previous_time + ($time - $previous_time)
+                * ($level - $previous_value) / ($value - $previous_value)}] [expr {$value >= $level}]]
         }
         set previous_time $time
         set previous_value $value
+    }
+    return $edges
+}
+
+# List the times that a column rises through a level from one time to another
+proc waveform::rising {rows column level from to} {
+    set times {}
+    foreach edge [edges $rows $column $level $from $to] {
+        lassign $edge time rise
+        if {$rise} {
+            lappend times $time
+        }
     }
     return $times
 }

@@ -117,7 +117,7 @@ proc clockout_test::runt {rows fall} {
 # Crossings
 test clockout-edges-rising {the rises match waveform::rising and alternate with the falls} -body {
     set rows [clockout_test::rows [clockout_test::crossings [lrepeat 5 0.5]]]
-    set edges [clockout::edges $rows 2 0.9 0 1e-6]
+    set edges [waveform::edges $rows 2 0.9 0 1e-6]
     set rises {}
     foreach edge $edges {
         if {[lindex $edge 1]} {
