@@ -14,7 +14,7 @@ NO_MOS := resistor_test
 GUARDED := $(filter-out $(NO_MOS),$(LAYOUTS))
 PYTHON_EXE ?= python3
 
-.PHONY: all test clean guard-rings
+.PHONY: all test clean guard-rings characterise
 all: $(GDS) $(SPICE) reports/sizing.md
 
 build/gds/%.gds: cells/%.tcl $(PRIMS) scripts/build_cell.tcl
@@ -28,9 +28,11 @@ build/spice/%.spice: cells/%.tcl $(PRIMS)
 	@mkdir -p build/spice
 	tclsh $< > $@.tmp && mv $@.tmp $@
 
-# Sizing report from the schematics and the solver
-reports/sizing.md: sizing/run.tcl sizing/sizing.tcl sizing/admittance.sp sizing/arrays.sp sizing/transfer.sp sizing/gain.sp \
-		$(wildcard tcl/*.tcl) cells/gm_core.spice cells/xo16m.spice \
+# Sizing report and loop model from the schematics and the solver, with the
+# steady bench's kick at tt for the comparison
+reports/sizing.md reports/loop_model.txt &: sizing/run.tcl sizing/sizing.tcl sizing/admittance.sp sizing/arrays.sp \
+		sizing/transfer.sp sizing/gain.sp sizing/steering.sp sizing/regulator.sp \
+		$(wildcard tcl/*.tcl) cells/gm_core.spice cells/xo16m.spice benches/steady.tcl benches/steady.sp \
 		build/spice/c_xi.spice build/spice/c_xo.spice signoff/xo16m.limits.toml
 	tclsh sizing/run.tcl
 
@@ -43,6 +45,10 @@ test: all
 
 guard-rings: $(GUARDED:%=build/gds/%.gds)
 	@status=0; for gds in $^; do $(PYTHON_EXE) checks/guard_ring.py $$gds || status=1; done; exit $$status
+
+# Start-up over mismatch at ss_cold and ff_hot, and with the no_boost fault
+characterise: build/spice/c_xi.spice build/spice/c_xo.spice reports/sizing.md
+	tclsh scripts/characterise.tcl
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
 xo16m start-up from enable
-* benches/startup.tcl places the corner's models and parameters, the cells and max_step
-* after this title.
+* benches/startup.tcl places the corner's models and parameters, the cells, max_step
+* and the settle constants after this title.
 
 * Supply, enable and trim code (trim[k] is bit k of trim_code)
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+Ven en 0 pwl(0 0 {en_time} 0 {en_time + 0.1u} {vdd})
 Vt0 trim[0] 0 {vdd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
 Vt1 trim[1] 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 Vt2 trim[2] 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
@@ -22,8 +22,15 @@ Lx1 xm1 xm2 {xtal_l1}
 Cx1 xm2 xo {xtal_c1}
 Cx0 xi xo {xtal_c0}
 
-* Trapezoidal integration, because Gear damps the crystal
-.options method=trap
+* Trapezoidal integration, because Gear damps the crystal. The operating point
+* with en low is found by gmin stepping, because Newton from zero finds a false
+* one at tt_cold with R_B's node near 1.7e9 V (res_xhigh_po's voltage
+* coefficient). chgtol is lowered so that the step control also watches the
+* latch's small charges. At the default the latch flipped within one 4 ns step,
+* with its trip input low, in 4 of about 20 scratch runs at the ff corners, and
+* with this setting in 1 of about 26, so it makes such a flip rarer but does
+* not remove it.
+.options method=trap noopiter chgtol=1e-16
 .tran {max_step} 2.5m 0 {max_step}
 .save v(xi) v(xdut.tripped) i(vdd)
 
@@ -32,11 +39,6 @@ set wr_singlescale
 * Run in 20 us steps from the operating point with en low
 let step = 20e-6
 let vdd_half = @vdd[dc] / 2
-let window = 150e-6
-let en_time = 1e-6
-let period = 62.5e-9
-let window_cycles = 2400
-let average_cycles = 32
 let tripped_at = 0
 let now = 20e-6
 stop when time > 20u
@@ -53,7 +55,7 @@ while done = 0
 
   * Stop at 1.51 ms after en without a trip, once settled after one, or at 2.5 ms.
   * Settled is judged as the measurement judges it: the mean of the per-cycle
-  * peak-to-peak over the last 32 cycles against the same 150 us earlier.
+  * peak-to-peak over the last average_cycles against those a window earlier.
   if tripped_at = 0
     if now > 1.511e-3
       let done = 1

@@ -1,6 +1,6 @@
 * gm_core bias, regulated mirror and transconductor
 
-.subckt gm_core xi xo boost amp ref pbias nbias en_n enb vdd vss
+.subckt gm_core xi xo boost amp ref pbias nbias en_n enb nreg nbd na tail vdd vss
 
 * Reference diode MN1 and start-up sense MSN
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=6.2
@@ -32,23 +32,29 @@ XMK nk nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
 * Boost switch MSW from the regulated diode to the boost sink
 XMSW nreg boost nk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 
-* Pair ABBA with dummies: A on ref draws from the regulated diode, B on amp from
-* the mirror MBD and MBO, which gives its current back to the diode, so the diode
-* carries the difference
-XMPD_1 tail tail tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMA_1 nreg ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMA_2 nreg ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMB_1 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMB_2 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMB_3 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMB_4 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMA_3 nreg ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMA_4 nreg ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
-XMPD_2 tail tail tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+* Pair ABBA with dummies: A on ref and B on amp, each into a PMOS diode of
+* its own (MAD, MBD), so that both drain currents can be copied separately
+XMPD_1 tail tail tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMA_1 na ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMA_2 na ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMB_1 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMB_2 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMB_3 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMB_4 nbd amp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMA_3 na ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMA_4 na ref tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMPD_2 tail tail tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 
-* Difference mirror from the pair's B side into the regulated diode
-XMBD nbd nbd vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.5
-XMBO nreg nbd vdd vdd sky130_fd_pr__pfet_01v8 w=8.8 l=0.5
+* Proportional path: A's current is folded through MAO and the NMOS diode MAN
+* and drawn from the regulated diode by MAS; MBO gives B's current back to it,
+* so the regulated diode carries the difference. na and nbd also feed the
+* integral path's copies (subcircuit integrator in xo16m).
+XMAD na na vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+XMAO nan na vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+XMAN nan nan vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
+XMAS nreg nan vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
+XMBD nbd nbd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
+XMBO nreg nbd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
 
 * Regulated mirror, gain 64: diode MRD and output MRO into xo
 XMRD nreg nreg vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.5
@@ -76,5 +82,7 @@ XMXNB nbias en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XMXPB pbias enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XMXPR nreg enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XMXPD nbd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMXPA na enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XMXNA nan en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 .ends gm_core

@@ -15,11 +15,14 @@ XPD_N pd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XPD_P pd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 
 * Bias, regulated mirror and transconductor
-Xcore xi xo boost amp ref pbias nbias pd enb vdd vss gm_core
+Xcore xi xo boost amp ref pbias nbias pd enb nreg nbd na tail vdd vss gm_core
+
+* Integral path of the amplitude regulation
+Xint ref bias nbias na nbd nreg tail hold enb vdd vss integrator
 
 * Amplitude detector and boost latch
-Xdet xi amp ref trip pbias nbias pd enb vdd vss detector
-Xlatch trip en_n pbias boost tripped vdd vss boost_latch
+Xdet xi amp ref bias trip pbias nbias pd enb vdd vss detector
+Xlatch trip en_n pbias boost tripped hold vdd vss boost_latch
 
 * Load capacitors with their trim banks
 Xcxi xi trim[0] trim[1] trim[2] trim[3] vss c_xi
@@ -35,9 +38,9 @@ Xbuf xo pd tripped clk ready ready_n vdd vss clock_buffer
 * xi is coupled into d, whose mean is held at bias by R_D, so the peak follower
 * MFP sees xi's swing about a known level. The replica MFR has the same gate
 * level and sink but 32 times the width, so at zero swing ref sits nUt ln 32
-* above amp; the trip replica MFT, 11 times as wide, sets trip_ref for the trip
+* above amp; the trip replica MFT, 13.8 times as wide, sets trip_ref for the trip
 * comparator. Every follower runs in weak inversion from the same sink current.
-.subckt detector xi amp ref trip pbias nbias en_n enb vdd vss
+.subckt detector xi amp ref bias trip pbias nbias en_n enb vdd vss
 
 * Gate bias: vdd less about 1.5 V_RB, from a quarter of I_ref
 XRT vdd bias vss sky130_fd_pr__res_xhigh_po_0p35 l=26
@@ -55,7 +58,7 @@ XCPK amp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Replica and trip replica
 XMFR enb bias ref vss sky130_fd_pr__nfet_01v8 w=32 l=1
 XMSR ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
-XMFT enb bias trip_ref vss sky130_fd_pr__nfet_01v8 w=11 l=1
+XMFT enb bias trip_ref vss sky130_fd_pr__nfet_01v8 w=13.8 l=1
 XMST trip_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
 
 * Trip comparator: trip_n falls once amp rises above trip_ref. Its low level
@@ -80,7 +83,7 @@ XMCZ trip_n enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 * tripped is set by trip and reset, with priority, by hold, which stays high
 * while en is low and for a delay after en rises or after power-on, while the
 * hold capacitor charges from a small copy of the reference.
-.subckt boost_latch trip en_n pbias boost tripped vdd vss
+.subckt boost_latch trip en_n pbias boost tripped hold vdd vss
 
 * Reset hold
 XMHC hc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
@@ -106,6 +109,46 @@ XMEN1 boost en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 XMEN2 boost tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 
 .ends boost_latch
+
+* Integral path of the amplitude regulation
+*
+* MAI and MBI copy the pair's two drain currents from their diodes na and nbd,
+* at about 1/640. MBI's copy charges ci, and MAF, MAC fold MAI's copy and draw
+* it from ci, so C_I integrates I_B - I_A: it rises while the amplitude lies
+* above the detector's balance and falls below it. The copies and the fold are
+* long (20 um and 8 um) instead of cascoded, because a cascoded fold left ci no
+* headroom at ss_cold, and their output conductance moves the null by about
+* 2 mV across ci's range. The steering pair MS1 (gate ref) and MS2 (gate ci)
+* splits the bounded current MST, and MS1's share is drawn from the regulated
+* diode nreg, so in the settled state, with the pair balanced, this path
+* carries the whole regulated input. MCL, a weak follower from the detector's
+* gate bias, clamps ci just below the steering range, where MS1 takes all of
+* MST, and MCH clamps it above. While hold is high MHI pulls ci low, so the
+* path starts at its largest current.
+.subckt integrator ref bias nbias na nbd nreg tail hold enb vdd vss
+
+* Copies of the pair's drain currents
+XMBI ci nbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMAI af na vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+
+* Fold of A's copy into ci
+XMAF af af vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+XMAC ci af vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+
+* Integrating capacitor C_I
+XCI ci vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* Steering of the bounded current MST into the regulated diode
+XMS1 nreg ref s vss sky130_fd_pr__nfet_01v8 w=8 l=1
+XMS2 vdd ci s vss sky130_fd_pr__nfet_01v8 w=8 l=1
+XMST s nbias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1
+
+* Clamps and the hold switch
+XMCL enb bias ci vss sky130_fd_pr__nfet_01v8 w=0.5 l=20
+XMCH vss tail ci vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMHI ci hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+
+.ends integrator
 
 * Squaring buffer and clock gate
 *

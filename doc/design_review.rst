@@ -27,7 +27,8 @@ specification in use, minor ones could hide a fault or cost margin.
        per-cycle peak-to-peak.
      - startup bench (amp_trip_pct, error outside 80% to 90%); tests/detector.test (the same
        swing read within 5 mV at xi means of 0.69 V and 0.50 V, in both orders)
-     - open (the detector case passes; the trip lies outside 80% to 90% at ss_cold and ss_hot)
+     - open (the detector case passes; in reports/startup.md the trip lies at 84.9% to 86.3% where the
+       bench finished, at 78.6% at ff_hot, and the latch flipped early at ff_cold)
    * - DR2
      - A loop pole below the crystal envelope's rate makes the loop settle in about a millisecond,
        so a short steady run reads an unregulated current; a fast-attack, slow-release detector
@@ -180,7 +181,7 @@ specification in use, minor ones could hide a fault or cost margin.
      - serious
      - The caps are 100 MOS and 16 res_xhigh_po_0p35 instances, from a counted device list.
      - doc/ci_time.md, section Devices, with the counts of the extracted gm_core, C_XI and C_XO
-     - open (the schematic holds 112 MOS and 14 resistors, 12 MOS over the cap; doc/ci_time.md
+     - open (the schematic holds 128 MOS and 14 resistors, 28 MOS over the cap; doc/ci_time.md
        says what the excess is and what would remove it)
    * - RM3
      - Seven start-up runs and seven no_boost reruns do not fit CI on two cores.
@@ -188,7 +189,9 @@ specification in use, minor ones could hide a fault or cost margin.
      - The no_boost fault targets an own row, startup_worst, at ss_cold alone; the start-up
        bench's step is chosen against a 1 ns run; a total over 60 minutes is an open item.
      - doc/ci_time.md (the step comparison and a two-core run); the no_boost fault entry
-     - open (the fault's row fails at ss_cold without the fault, so it cannot catch it yet)
+     - open (with the proportional-plus-integral regulator the regulated branch alone starts at
+       ss_cold in 437.7 us, under the row's 1500 us, so the fault is not caught and stays listed;
+       reports/startup_mc.md)
    * - RM4
      - The steady bench cannot settle within its first budget of 15 s a run.
      - serious
@@ -207,3 +210,46 @@ specification in use, minor ones could hide a fault or cost margin.
      - covered: tests/startup.test (never tripped to 1.51 ms gives 1510, never tripped and cut short
        fails, tripped and settled after 1.51 ms passes); benches/startup.sp stops at 1.51 ms only
        without a trip
+   * - PI1
+     - Sizing the largest regulated current with 1.5 times margin and no more cuts the proportional
+       path to about 0.19 of its gain, so the crossover falls to 5,000 to 15,000 per second and the
+       60 degree rule needs 28 to 125 pF of C_I.
+     - serious
+     - The proportional path keeps the gain of commit adb0576 (tail 2.7 I_ref into a mirror of gain
+       64); the integral path's largest current is 1.12 I_ref, and C_I is 2.9 pF at tt.
+     - the envelope model's crossover, phase margin and C_I at every corner (reports/sizing.md,
+       reports/loop_model.txt); the area row
+     - open (the model's figures are in reports/sizing.md; the tail is 2.4 times the integral
+       path's largest current, short of the plan's four (doc/regulator.md); the area row waits for
+       the layout)
+   * - PI2
+     - With the integral zero at a third of the crossover the loop keeps a slow mode near the zero,
+       and a settle test of 0.5% over 20 us passes a residual of 2% to 15%.
+     - serious
+     - sizing/run.tcl gives the slowest closed-loop time constant at every corner
+       (reports/loop_model.txt), and both benches take their settle window as three times it
+       (bench::settle_window).
+     - tests/startup.test and tests/steady.test (an envelope with a slow residual passes the old
+       window and fails three time constants); tests/bench.test (the window from the model file,
+       and missing or garbled files fail)
+     - covered
+   * - PI3
+     - With C_I on its rail until the amplitude passes the balance and a weak proportional path,
+       the amplitude heads 43% to 54% above the balance at ff, 125 C.
+     - serious
+     - C_I is clamped just below the steering range, and the start-up bench prints overshoot_pct and
+       ends with an error above 10%.
+     - the start-up bench at every corner (reports/startup.md); tests/startup.test (9.9% passes and
+       10.1% fails, with the peak early and late)
+     - open (the overshoot exceeds 10% at some corners; reports/startup.md and
+       doc/regulator.md, section Overshoot)
+   * - PI4
+     - A copy taken from the regulated diode never nulls; small copies, the pair's own 2 mV and the
+       copies' output conductance put 20% to 30% of mismatch samples below 80% at ff, 125 C.
+     - serious
+     - The pair's two drain currents are copied separately by long devices (pfet 0.5 / 20 um,
+       about 1/640); the pair is 32 um2 a side; the trip is centred near 85% (MFT 13.8 times the
+       follower).
+     - the start-up bench at seven corners (trip at 80% to 90%); 20 fixed-seed samples at ss_cold
+       and ff_hot outside CI (reports/startup_mc.md, make characterise)
+     - open (reports/startup_mc.md)

@@ -1,27 +1,26 @@
 gm_core and transconductor admittances for the sizing flow
-* The runner places the model lines, .temp, .param vdd and the cells after this title.
+* The runner places the model lines, .temp, .param vdd, the cells, the parameter
+* boost_on, the replica of the transconductor's fingers (drain rd, gate rg) and
+* the finger counts output_fingers and mg_fingers after this title.
 
-* gm_core with the boost switched by the parameter boost_on, its pair driven by the
-* detector at zero amplitude as in xo16m; Vamp and Vref offset the pair's gates.
-* Both are enabled, with en_n on ground and enb on vdd.
+* gm_core and its integral path with the boost switched by boost_on, the pair
+* driven by the detector at zero amplitude as in xo16m; Vamp and Vref offset the
+* pair's gates. hold is low and ci is free, so ci lies at its lower clamp and
+* the integral path gives its largest current, as during start-up. Everything
+* is enabled, with en_n on ground and enb on vdd.
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd * boost_on}
 Vamp amp det_amp 0
 Vref ref det_ref 0
-Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
-Xdet xi det_amp det_ref det_trip pbias nbias 0 vdd vdd 0 detector
+Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
+Xint det_ref bias nbias na nbd nreg tail 0 vdd vdd 0 integrator
+Xdet xi det_amp det_ref bias det_trip pbias nbias 0 vdd vdd 0 detector
 I1 0 xi dc 0 ac 0
 I2 0 xo dc 0 ac 0
 
-* Replica of the transconductor's six fingers, biased at gm_core's operating point
+* Replica biased at gm_core's operating point
 Vgate rg 0 dc 0.6 ac 0
 Vdrain rd 0 dc 0.6 ac 0
-XMG_1 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
-XMG_2 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
-XMG_3 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
-XMG_4 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
-XMG_5 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
-XMG_6 rd rg 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.3
 
 .control
 op
@@ -35,13 +34,13 @@ let i_ref = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]
 let i_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
 let i_out = 0
 let k = 1
-while k le 4
+while k le output_fingers
   let i_out = i_out + abs(@m.xcore.xmro_{$&k}.msky130_fd_pr__pfet_01v8[id])
   let k = k + 1
 end
 let i_mg = 0
 let k = 1
-while k le 6
+while k le mg_fingers
   let i_mg = i_mg + @m.xcore.xmg_{$&k}.msky130_fd_pr__nfet_01v8[id]
   let k = k + 1
 end
@@ -50,11 +49,13 @@ let i_tail_ua = i_tail * 1e6
 let i_out_ua = i_out * 1e6
 let i_mg_ua = i_mg * 1e6
 let i_supply_ua = -i(vdd) * 1e6
+let ci_v = v(xint.ci)
 echo "i_ref_ua = $&i_ref_ua"
 echo "i_tail_ua = $&i_tail_ua"
 echo "i_out_ua = $&i_out_ua"
 echo "i_mg_ua = $&i_mg_ua"
 echo "i_supply_ua = $&i_supply_ua"
+echo "ci_v = $&ci_v"
 
 * Bias the replica where the transconductor sits
 alter vgate dc = $&vxi
@@ -100,11 +101,14 @@ foreach name c11 c12 c21 c22 m11 m12 m21 m22
   echo "{$name}_b = $&part"
 end
 
-* Supply of the fixed branches alone, the pair steered wholly to its B side
+* Supply of the fixed branches alone: the pair steered wholly to its B side, so
+* ci rises to its upper clamp and the steered current flows through MS2
 alter vamp dc = 0.5
 alter vref dc = -0.5
 op
 let i_fixed_ua = -i(vdd) * 1e6
+let ci_fixed_v = v(xint.ci)
 echo "i_fixed_ua = $&i_fixed_ua"
+echo "ci_fixed_v = $&ci_fixed_v"
 .endc
 .end

@@ -2,6 +2,12 @@
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable period 62.5e-9
+
+    # Loop model written by sizing/run.tcl
+    variable loop_model [file join $root reports loop_model.txt]
+    variable loop_columns {corner crossover_per_s phase_margin_deg slowest_tau_us c_i_pf kick_tau_us}
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 source [file join $bench::root sizing sizing.tcl]
 
@@ -85,4 +91,117 @@ proc bench::run {deck setup} {
     ngspice::run [file join $root benches $deck] -name run -build [dict get $setup build] \
         -header [dict get $setup header] -figures points
     return [file join [dict get $setup build] run]
+}
+
+# Give the settle window of a corner in seconds
+#
+# The window is three times the loop model's slowest closed-loop time constant,
+# rounded up to whole cycles. A run that names no corner takes the largest over
+# every corner of the limits file.
+proc bench::settle_window {corner} {
+    variable period
+    variable loop_model
+    set rows [LoopModel]
+    if {$corner eq ""} {
+        set missing [lmap entry [spec::corners] {
+            set name [dict get $entry name]
+            if {[dict exists $rows $name]} continue
+            set name
+        }]
+        if {[llength $missing]} {
+            error "$loop_model has no row for [join $missing {, }], so the largest time constant is not known"
+        }
+        set tau [tcl::mathfunc::max {*}[lmap {name row} $rows {dict get $row slowest_tau_us}]]
+    } else {
+        set tau [Figure $rows $corner slowest_tau_us]
+    }
+
+    # Round up, ignoring the rounding noise of a whole number of cycles
+    set cycles [expr {int(ceil(3e-6 * $tau / $period - 1e-6))}]
+    return [expr {$cycles * $period}]
+}
+
+# Give one column of a corner's row of the loop model
+proc bench::loop_figure {corner column} {
+    return [Figure [LoopModel] $corner $column]
+}
+
+proc bench::Figure {rows corner column} {
+    variable loop_model
+    variable loop_columns
+    set columns [lrange $loop_columns 1 end]
+    if {$column ni $columns} {
+        error "the loop model has no column $column, expected one of [join $columns {, }]"
+    }
+    if {$corner eq ""} {
+        error "name a corner to read $column from the loop model"
+    }
+    if {![dict exists $rows $corner]} {
+        error "$loop_model has no row for corner $corner"
+    }
+    return [dict get $rows $corner $column]
+}
+
+# Read the loop model into a dict of rows by corner
+proc bench::LoopModel {} {
+    variable loop_model
+    variable loop_columns
+    variable number
+    set path $loop_model
+    if {![file isfile $path]} {
+        error "no loop model $path; sizing/run.tcl writes it"
+    }
+    set handle [open $path r]
+    try {
+        set lines [split [read $handle] "\n"]
+    } finally {
+        close $handle
+    }
+    set known [lmap entry [spec::corners] {dict get $entry name}]
+
+    # Check the header, then every row
+    set rows [dict create]
+    set header 0
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $text]
+        if {!$header} {
+            if {[join $words] ne [join $loop_columns]} {
+                error "$path:$line_number: the header must be '[join $loop_columns]', not '$text'"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $words] != [llength $loop_columns]} {
+            error "$path:$line_number: expected [llength $loop_columns] fields, found [llength $words] in '$text'"
+        }
+        set corner [lindex $words 0]
+        if {$corner ni $known} {
+            error "$path:$line_number: $corner is not a corner of the limits file"
+        }
+        if {[dict exists $rows $corner]} {
+            error "$path:$line_number: corner $corner appears twice"
+        }
+        set row [dict create]
+        foreach column [lrange $loop_columns 1 end] word [lrange $words 1 end] {
+            if {![regexp $number $word] || abs([scan $word %g]) > 1e300} {
+                error "$path:$line_number: $column '$word' is not a number in '$text'"
+            }
+            set value [scan $word %g]
+            if {$value <= 0} {
+                error "$path:$line_number: $column must be above zero, not $word"
+            }
+            dict set row $column $value
+        }
+        dict set rows $corner $row
+    }
+    if {!$header} {
+        error "$path holds no header"
+    }
+    return $rows
 }

@@ -2,19 +2,28 @@
 
 namespace eval envelope {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+
+    # Return from a running extreme, as a fraction of the threshold, that marks a turning point
+    variable reversal 0.1
 }
 
-# Find the first time that the swing over one period reaches the threshold
+# Find the first time that the swing reaches the threshold in two half-cycles running
 #
 # The file holds a time and a value on every line, as ngspice's wrdata writes
-# them. The swing at a sample is the largest value less the smallest over the
-# period that ends there, counting only samples at or after start. The result
-# is a dict: reached is 1 or 0, time is the first sample whose swing reached
-# the threshold (only when reached), largest is the largest swing and final is
-# the swing at the last sample. Every line is read, so a damaged tail is never
-# passed.
+# them, and only samples at or after start count. A turning point is a
+# running extreme that the value then leaves by more than the reversal, and a
+# half-cycle runs from one turning point to the next. The swing is reached at
+# the first sample that lies the threshold away from the last turning point,
+# once the next half-cycle reaches the threshold as well. A step of xi - xo at
+# enable rises or falls only once, so it cannot pass for the crystal's swing,
+# however fast or large it is. The result is a dict: reached is 1 or 0, time is
+# that first sample (only when reached), largest is the largest swing that two
+# successive half-cycles both reach and final is the peak-to-peak over the
+# period that ends at the last sample. Every line is read, so a damaged tail is
+# never passed.
 proc envelope::reach {path start {threshold 0.9} {period 62.5e-9}} {
     variable number
+    variable reversal
     if {![file isfile $path]} {
         error "no waveform file $path"
     }
@@ -26,6 +35,10 @@ proc envelope::reach {path start {threshold 0.9} {period 62.5e-9}} {
     if {$period <= 0} {
         error "period must be above zero, not $period"
     }
+    if {$threshold <= 0} {
+        error "threshold must be above zero, not $threshold"
+    }
+    set hysteresis [expr {$reversal * $threshold}]
 
     # Keep the falling highs and rising lows of the period in queues
     array set high_time {}
@@ -44,6 +57,16 @@ proc envelope::reach {path start {threshold 0.9} {period 62.5e-9}} {
     set largest 0.0
     set swing ""
     set reached ""
+
+    # Half-cycles: direction is 1 rising, -1 falling or 0 before the first turning point
+    set direction 0
+    set top ""
+    set last ""
+    set run ""
+    set run_time ""
+    set hit ""
+    set previous_half ""
+    set previous_hit ""
     try {
         while {[gets $handle line] >= 0} {
             incr line_number
@@ -91,13 +114,54 @@ proc envelope::reach {path start {threshold 0.9} {period 62.5e-9}} {
                 incr low_head
             }
 
-            # Note the first sample that reaches the threshold
             set swing [expr {$high_value($high_head) - $low_value($low_head)}]
-            if {$swing > $largest} {
-                set largest $swing
+
+            # Find the first turning point from the extremes since start
+            if {$direction == 0} {
+                if {$top eq ""} {
+                    lassign [list $value $time $value $time] top top_time bottom bottom_time
+                }
+                if {$value > $top} {
+                    set top $value
+                    set top_time $time
+                }
+                if {$value < $bottom} {
+                    set bottom $value
+                    set bottom_time $time
+                }
+                if {$top - $bottom <= $hysteresis} {
+                    continue
+                }
+                if {$bottom_time < $top_time} {
+                    lassign [list 1 $bottom $top $top_time] direction last run run_time
+                } else {
+                    lassign [list -1 $top $bottom $bottom_time] direction last run run_time
+                }
             }
-            if {$reached eq "" && $swing >= $threshold} {
-                set reached $time
+
+            # Follow the half-cycle, and close it on a return past the reversal
+            set move [expr {$direction * ($value - $run)}]
+            if {$move >= 0} {
+                set run $value
+                set run_time $time
+            } elseif {-$move > $hysteresis} {
+                set previous_half [expr {abs($run - $last)}]
+                set previous_hit $hit
+                set last $run
+                set direction [expr {-$direction}]
+                lassign [list $value $time ""] run run_time hit
+            }
+            set half [expr {abs($run - $last)}]
+            if {$hit eq "" && $half >= $threshold} {
+                set hit $run_time
+            }
+
+            # Keep what two half-cycles running both reach
+            if {$previous_half ne ""} {
+                set largest [expr {max($largest, min($previous_half, $half))}]
+                if {$reached eq "" && $previous_hit ne "" && $hit ne ""} {
+                    set reached $previous_hit
+                }
             }
         }
     } finally {

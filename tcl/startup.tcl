@@ -6,14 +6,15 @@ namespace eval startup {
     variable defaults {
         en_time 1e-6
         period 62.5e-9
-        window 100e-6
         average 2e-6
         tolerance 0.005
         untripped_stop 1.51e-3
         limit 2.5e-3
         band {80 90}
+        overshoot_limit 10
     }
-    variable positive {period window average tolerance untripped_stop limit}
+    variable required {trip_level window}
+    variable positive {period window average tolerance untripped_stop limit overshoot_limit}
 
     # Boost current is averaged from 5 us to 1 us before the trip, clear of the latch edge
     variable boost_from 5e-6
@@ -23,10 +24,11 @@ namespace eval startup {
 # Measure a start-up run from rows of time, v(xi), tripped and supply current
 proc startup::measure {rows options} {
     variable defaults
+    variable required
     variable positive
     variable boost_from
     variable boost_to
-    set options [waveform::options $options $defaults trip_level $positive]
+    set options [waveform::options $options $defaults $required $positive]
     dict with options {}
     lassign $band band_low band_high
     if {$band_low >= $band_high} {
@@ -109,6 +111,25 @@ proc startup::measure {rows options} {
             $trip_pct $band_low $band_high]
     }
 
+    # Take the largest envelope from the first whole cycle after the trip
+    if {$trip_cycle + 1 >= $count} {
+        error [format "the trip at %.6g us falls in the last whole cycle, so the overshoot is not known" \
+            [expr {$trip_time * 1e6}]]
+    }
+    set peak_cycle [expr {$trip_cycle + 1}]
+    for {set cycle $peak_cycle} {$cycle < $count} {incr cycle} {
+        if {[lindex $envelopes $cycle] > [lindex $envelopes $peak_cycle]} {
+            set peak_cycle $cycle
+        }
+    }
+    set overshoot_pct [expr {100 * ([lindex $envelopes $peak_cycle] / $settled - 1)}]
+    if {$overshoot_pct > $overshoot_limit} {
+        set peak_time [expr {$en_time + $peak_cycle * $period}]
+        error [format "the envelope overshot the settled amplitude by %.4g%% in the cycle that starts\
+            %.6g us after the trip, above the %g%% limit" \
+            $overshoot_pct [Microseconds [expr {$peak_time - $trip_time}]] $overshoot_limit]
+    }
+
     # Average the supply current while the boost is on
     if {$trip_time - $boost_from < $en_time} {
         error [format "the trip at %.6g us after en leaves no %.6g us of boost to average" \
@@ -124,10 +145,29 @@ proc startup::measure {rows options} {
         t_start_us [expr {$start_cycle * $period * 1e6}] \
         amp_mv [expr {$settled * 1e3}] \
         amp_trip_pct $trip_pct \
+        overshoot_pct $overshoot_pct \
         t_trip_us [expr {($trip_time - $en_time) * 1e6}] \
         i_boost_ua [expr {$boost * 1e6}] \
         tripped 1 \
         settle_pct [expr {100 * $movement}]]
+}
+
+# Give the deck's lines for the settle constants that the measurement uses
+#
+# The control section reads them as vectors, and the enable source reads
+# en_time as a parameter.
+proc startup::deck_lines {options} {
+    variable defaults
+    set options [waveform::options $options [dict filter $defaults key en_time period average] window \
+        {period window average}]
+    dict with options {}
+    return [list \
+        [format ".param en_time=%.10g" $en_time] \
+        ".csparam en_time={en_time}" \
+        [format ".csparam period=%.10g" $period] \
+        [format ".csparam window=%.10g" $window] \
+        ".csparam window_cycles=[waveform::periods $window $period]" \
+        ".csparam average_cycles=[waveform::periods $average $period]"]
 }
 
 # Convert seconds to microseconds, dropping the rounding noise

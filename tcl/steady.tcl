@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] clockout.tcl]
 
 namespace eval steady {
     variable defaults {
-        span 20e-6
         average 10e-6
         tolerance 0.005
         period 62.5e-9
@@ -13,6 +12,18 @@ namespace eval steady {
     variable positive {span average tolerance period r1 vdd}
     variable least_cycles 100
     variable columns {time 0 xi 1 supply 2 motional 3 clk 4 ready 5 en 6}
+
+    # Recovery fit after the kick
+    variable recovery_defaults {
+        period 62.5e-9
+        bin 1e-6
+        tail 5e-6
+        upper 0.6
+        lower 0.1
+        least_share 0.025
+    }
+    variable least_bins 3
+    variable least_taus 4
 }
 
 # Check the layout of the rows
@@ -49,6 +60,63 @@ proc steady::settled {rows level} {
     return [lrange $rows 0 [waveform::index $rows $fall]]
 }
 
+# Keep the rows up to a time
+proc steady::until {rows time} {
+    set last [waveform::index $rows $time]
+    if {$last >= [llength $rows] || [lindex $rows $last 0] > $time} {
+        incr last -1
+    }
+    return [lrange $rows 0 $last]
+}
+
+# Give the header lines that carry the settle and recovery constants to the deck
+#
+# The deck stops judging at 700 us, or after one mean and six spans where that
+# is later, and runs on kick_length after a kick. From the presets the supply
+# rings for 300 to 500 us at some corners before it settles within 0.5%.
+proc steady::deck_lines {options} {
+    set options [waveform::options $options {kick 0 kick_current 0 kick_length 0} {span average} {span average}]
+    dict with options {}
+    if {$kick != 0 && $kick != 1} {
+        error "option kick must be 0 or 1, not $kick"
+    }
+    if {$kick && ($kick_current <= 0 || $kick_length <= 0)} {
+        error "a kick needs a kick_current and a kick_length above zero"
+    }
+    set limit [expr {max(700e-6, $average + 6 * $span)}]
+    set length [expr {$limit + $average + $kick * $kick_length + 5e-6}]
+    return [list \
+        [format ".csparam settle_span=%.10g" $span] \
+        [format ".csparam settle_average=%.10g" $average] \
+        [format ".csparam settle_limit=%.10g" $limit] \
+        [format ".csparam kick_on=%d" [expr {int($kick)}]] \
+        [format ".csparam kick_current=%.10g" $kick_current] \
+        [format ".csparam kick_length=%.10g" $kick_length] \
+        [format ".param run_length=%.10g" $length]]
+}
+
+# Read the one name = value line that a deck printed into its log
+proc steady::logged {path name} {
+    if {![file isfile $path]} {
+        error "no log $path"
+    }
+    set handle [open $path r]
+    try {
+        set text [read $handle]
+    } finally {
+        close $handle
+    }
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $text]
+    if {[llength $values] != 2} {
+        error "$path holds [expr {[llength $values] / 2}] lines of $name, not one"
+    }
+    set value [lindex $values 1]
+    if {![regexp $waveform::number $value] || abs([scan $value %g]) > 1e300} {
+        error "$path gives $name as '$value', which is not a number"
+    }
+    return [scan $value %g]
+}
+
 # Measure a settled run from rows of time, v(xi), supply current, motional
 # current, v(clk), v(ready) and v(en)
 #
@@ -58,7 +126,7 @@ proc steady::measure {rows options} {
     variable positive
     variable least_cycles
     variable columns
-    set options [waveform::options $options $defaults {r1 vdd} $positive]
+    set options [waveform::options $options $defaults {span r1 vdd} $positive]
     dict with options {}
     Rows $rows
 
@@ -218,4 +286,109 @@ proc steady::warp_step {rows span} {
         error "fewer than two samples in the last [format %g $span] s"
     }
     return [expr {sqrt($cubes / $length)}]
+}
+
+# Fit the time constant of the envelope's recovery after a kick
+#
+# The cycle envelopes from the kick are averaged in bins, and the settled value
+# is the mean of the bins in the last tail. ln|gap| is fitted by least squares
+# over the bins that lie between lower and upper times the first bin's gap,
+# up to the bin where the gap first falls below lower, and the time constant is
+# -1/slope. A kick that raises the first bin less than least_share above the
+# settled value is refused, since a pulse that the steps miss leaves only the
+# loop's own drift to fit. A run shorter than least_taus fitted time constants
+# after the kick is refused too, because its last bins would still hold a
+# share of the gap and the fit would read short.
+proc steady::recovery {rows options} {
+    variable columns
+    variable recovery_defaults
+    variable least_bins
+    variable least_taus
+    set options [waveform::options $options $recovery_defaults {kick vdd} {period bin tail upper lower least_share vdd}]
+    dict with options {}
+    Rows $rows
+    if {$upper > 1 || $lower >= $upper} {
+        error "the fitted span must lie within the first gap, with lower $lower below upper $upper"
+    }
+
+    # Cut the cycles from the kick up to the fall of en
+    set rows [settled $rows [expr {$vdd / 2.0}]]
+    if {$kick < [lindex $rows 0 0] || $kick >= [lindex $rows end 0]} {
+        error [format "the kick at %.6g us lies outside the run, which spans %.6g us to %.6g us" \
+            [expr {$kick * 1e6}] [expr {[lindex $rows 0 0] * 1e6}] [expr {[lindex $rows end 0] * 1e6}]]
+    }
+    set envelopes [waveform::cycles $rows [dict get $columns xi] $kick $period]
+
+    # Average the envelopes in bins
+    set per_bin [waveform::periods $bin $period]
+    set tail_bins [waveform::periods $tail $bin]
+    set count [expr {[llength $envelopes] / $per_bin}]
+    set least [expr {$tail_bins + $least_bins + 1}]
+    if {$count < $least} {
+        error [format "the run holds %d bins of %.3g us after the kick, and the fit needs at least %d" \
+            $count [expr {$bin * 1e6}] $least]
+    }
+    set means {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend means [waveform::average [lrange $envelopes [expr {$index * $per_bin}] \
+            [expr {($index + 1) * $per_bin - 1}]]]
+    }
+    set settled [waveform::average [lrange $means end-[expr {$tail_bins - 1}] end]]
+    if {$settled <= 0} {
+        error "xi does not swing at the end of the recovery"
+    }
+    set first [expr {[lindex $means 0] - $settled}]
+    if {$first < $least_share * $settled} {
+        error [format "the first bin after the kick lies %.3g%% above the settled envelope, short of %.3g%%" \
+            [expr {100 * $first / $settled}] [expr {100 * $least_share}]]
+    }
+
+    # Keep the bins inside the span until the gap falls through it
+    set times {}
+    set logs {}
+    set fall ""
+    for {set index 0} {$index < $count - $tail_bins} {incr index} {
+        set gap [expr {[lindex $means $index] - $settled}]
+        set share [expr {abs($gap / $first)}]
+        if {$share < $lower} {
+            set fall $index
+            break
+        }
+        if {$share <= $upper} {
+            lappend times [expr {$kick + ($index + 0.5) * $per_bin * $period}]
+            lappend logs [expr {log(abs($gap))}]
+        }
+    }
+    if {$fall eq ""} {
+        error [format "the gap never falls below %.3g%% of the first bin's gap of %.4g mV before the\
+            last %.3g us, whose mean is the settled value" [expr {100 * $lower}] [expr {$first * 1e3}] \
+            [expr {$tail_bins * $per_bin * $period * 1e6}]]
+    }
+    if {[llength $times] < $least_bins} {
+        error [format "%d bins lie between %.3g%% and %.3g%% of the first bin's gap before it falls\
+            through, and the fit needs at least %d" [llength $times] [expr {100 * $upper}] \
+            [expr {100 * $lower}] $least_bins]
+    }
+
+    # Fit a line through ln|gap|
+    set time_mean [waveform::average $times]
+    set log_mean [waveform::average $logs]
+    set moment 0.0
+    set spread 0.0
+    foreach time $times log $logs {
+        set moment [expr {$moment + ($time - $time_mean) * ($log - $log_mean)}]
+        set spread [expr {$spread + ($time - $time_mean) ** 2}]
+    }
+    set slope [expr {$moment / $spread}]
+    if {$slope >= 0} {
+        error "the gap does not shrink over the fitted bins"
+    }
+    set tau [expr {-1.0 / $slope}]
+    set length [expr {$count * $per_bin * $period}]
+    if {$length < $least_taus * $tau} {
+        error [format "the run holds %.4g us after the kick, %.3g fitted time constants of %.4g us, and\
+            its settled value needs at least %d" [expr {$length * 1e6}] [expr {$length / $tau}] \
+            [expr {$tau * 1e6}] $least_taus]
+    }
+    return [dict create recovery_tau_us [expr {$tau * 1e6}] kick_pct [expr {100 * $first / $settled}]]
 }

@@ -47,15 +47,17 @@ proc startup_test::write {name stop envelope args} {
 }
 
 # Read and measure a file, then show the figures
+#
+# The window is 100 us unless given, which the older cases were written for.
 proc startup_test::measure {path args} {
-    set figures [startup::measure [waveform::read $path 4] [dict merge {trip_level 0.9} $args]]
+    set figures [startup::measure [waveform::read $path 4] [dict merge {trip_level 0.9 window 100e-6} $args]]
     puts "  [file tail $path]: [join [lmap {name value} $figures {format "%s %.6g" $name $value}] {, }]"
     return $figures
 }
 
 # Measure and return the error, or fail when there is none
 proc startup_test::refuse {path args} {
-    if {![catch {startup::measure [waveform::read $path 4] [dict merge {trip_level 0.9} $args]} message]} {
+    if {![catch {startup::measure [waveform::read $path 4] [dict merge {trip_level 0.9 window 100e-6} $args]} message]} {
         return "no error"
     }
     puts "  [file tail $path]: $message"
@@ -104,7 +106,7 @@ test startup-settled "an exponential build-up gives the hand figures" -body {
         lappend misses {*}[startup_test::near $figures $name $expected $tolerance]
     }
     list [dict keys $figures] [dict get $figures tripped] [expr {[dict get $figures settle_pct] < 0.5}] $misses
-} -result {{t_start_us amp_mv amp_trip_pct t_trip_us i_boost_ua tripped settle_pct} 1 1 {}}
+} -result {{t_start_us amp_mv amp_trip_pct overshoot_pct t_trip_us i_boost_ua tripped settle_pct} 1 1 {}}
 
 # Unequal half waves
 foreach {name halves} {positive {1.5 0.5} negative {0.5 1.5}} {
@@ -151,6 +153,90 @@ test startup-late-trip "a trip at 85% at 1.10 ms that settles by 1.7 ms gives 11
     list {*}[startup_test::near $figures t_start_us 1150.0 2.0] \
         {*}[startup_test::near $figures amp_trip_pct 85.0 1.0] [dict get $figures tripped]
 } -result {1}
+
+# A slow residual on a 1 MHz time base, 0.2% below the end value at 800 us after en
+set startup_test::residual_tau 200e-6
+set startup_test::residual {{time} {
+    expr {$startup_test::final * (1 - exp(-$time / $startup_test::tau))
+        * (1 - 0.002 * exp((800e-6 - $time) / $startup_test::residual_tau))}
+}}
+
+# Trip where the envelope first reaches 85% of its value at the end
+proc startup_test::residual_trip {} {
+    set end [apply $startup_test::residual 800e-6]
+    for {set step 0} {[apply $startup_test::residual [expr {$step * 1e-8}]] < 0.85 * $end} {incr step} {}
+    return [expr {1e-6 + $step * 1e-8}]
+}
+
+test startup-residual-old-window "a residual of 200 us time constant passes the old 150 us window" -body {
+    set path [startup_test::write startup_residual.txt 801e-6 $startup_test::residual -period 1e-6 \
+        -trip [startup_test::residual_trip]]
+    set figures [startup_test::measure $path period 1e-6 window 150e-6]
+    list [expr {[dict get $figures settle_pct] < 0.5}] [expr {abs([dict get $figures amp_trip_pct] - 85) < 2}] \
+        [expr {[dict get $figures overshoot_pct] < 1}]
+} -result {1 1 1}
+
+test startup-residual-window "the same residual fails a window of three times its time constant" -body {
+    set path [startup_test::write startup_residual_long.txt 801e-6 $startup_test::residual -period 1e-6 \
+        -trip [startup_test::residual_trip]]
+    set message [startup_test::refuse $path period 1e-6 window [expr {3 * $startup_test::residual_tau}]]
+    list [regexp {has not settled: it moved ([0-9.]+)% .* over the last 600 us} $message -> moved] \
+        [expr {$moved > 2 && $moved < 6}]
+} -result {1 1}
+
+# Trip at 85% at 11 us after en, then a flat peak of 1 us that starts at a given time and falls back over 4 us
+proc startup_test::overshoot {over start time} {
+    variable final
+    if {$time < 9e-6} {
+        return [expr {0.85 * $final * $time / 9e-6}]
+    }
+    if {$time < 11.5e-6} {
+        return [expr {0.85 * $final}]
+    }
+    if {$time < $start} {
+        return [expr {$final * (0.85 + (0.15 + $over) * ($time - 11.5e-6) / ($start - 11.5e-6))}]
+    }
+    if {$time < $start + 1e-6} {
+        return [expr {$final * (1 + $over)}]
+    }
+    if {$time < $start + 5e-6} {
+        return [expr {$final * (1 + $over * (1 - ($time - $start - 1e-6) / 4e-6))}]
+    }
+    return $final
+}
+
+# Overshoot just inside and just past 10%, with the peak early and late after the trip
+foreach {name start} {early 12.5e-6 late 80e-6} {
+    set after [format %g [expr {($start - 11e-6) * 1e6}]]
+    test startup-overshoot-$name-inside "an overshoot of 9.9% $after us after the trip passes" -body {
+        set path [startup_test::write startup_overshoot_${name}_inside.txt 200e-6 \
+            [list time "startup_test::overshoot 0.099 $start \$time"] -trip 12e-6]
+        set figures [startup_test::measure $path]
+        list {*}[startup_test::near $figures overshoot_pct 9.9 0.001] \
+            {*}[startup_test::near $figures amp_trip_pct 85.0 0.001] \
+            {*}[startup_test::near $figures amp_mv 400.0 0.001]
+    } -result {}
+
+    test startup-overshoot-$name-outside "an overshoot of 10.1% $after us after the trip is an error" -body {
+        set path [startup_test::write startup_overshoot_${name}_outside.txt 200e-6 \
+            [list time "startup_test::overshoot 0.101 $start \$time"] -trip 12e-6]
+        startup_test::refuse $path
+    } -result "the envelope overshot the settled amplitude by 10.1% in the cycle that starts $after us\
+        after the trip, above the 10% limit"
+}
+
+test startup-overshoot-limit "the overshoot limit is an option" -body {
+    set path [startup_test::write startup_overshoot_limit.txt 200e-6 \
+        [list time "startup_test::overshoot 0.101 12.5e-6 \$time"] -trip 12e-6]
+    set figures [startup_test::measure $path overshoot_limit 10.2]
+    list {*}[startup_test::near $figures overshoot_pct 10.1 0.001] \
+        [startup_test::refuse $path overshoot_limit 10.0]
+} -match glob -result {{the envelope overshot the settled amplitude by 10.1% *}}
+
+test startup-overshoot-last-cycle "a trip in the last whole cycle leaves no overshoot and is an error" -body {
+    set path [startup_test::write startup_trip_last.txt 200e-6 $startup_test::rising -trip 199.95e-6]
+    startup_test::refuse $path band {80 101}
+} -match glob -result "the trip at 199.95* us falls in the last whole cycle, so the overshoot is not known"
 
 # Runs without a trip
 test startup-untripped "a run that never trips and ends at 1.51 ms gives 1510" -body {
@@ -254,6 +340,26 @@ test startup-options "a missing trip level and an unknown option are errors" -bo
     list [catch {startup::measure $rows {}} missing] $missing \
         [catch {startup::measure $rows {trip_level 0.9 windw 1e-4}} unknown] [string range $unknown 0 22]
 } -result {1 {option trip_level must be given} 1 {unknown option windw, e}}
+
+test startup-window-option "a missing, garbled or zero window is an error" -body {
+    set rows {{0 0.9 0 1e-4} {1e-9 0.9 0 1e-4}}
+    lmap options {{trip_level 0.9} {trip_level 0.9 window 150us} {trip_level 0.9 window 0} {trip_level 0.9 window 1e-4 overshoot_limit ten}} {
+        catch {startup::measure $rows $options} message
+        set message
+    }
+} -result {{option window must be given} {option window must be a number, not '150us'} {option window must be above zero, not 0} {option overshoot_limit must be a number, not 'ten'}}
+
+# Deck lines
+test startup-deck-lines "the settle constants reach the deck as parameters and vectors" -body {
+    startup::deck_lines {en_time 1e-6 period 62.5e-9 average 2e-6 window 64.5e-6}
+} -result {{.param en_time=1e-06} {.csparam en_time={en_time}} {.csparam period=6.25e-08} {.csparam window=6.45e-05} {.csparam window_cycles=1032} {.csparam average_cycles=32}}
+
+test startup-deck-lines-refused "deck lines need a window that is a positive number" -body {
+    lmap options {{period 62.5e-9} {window abc} {window -1e-4} {window 1e-4 step 1e-9}} {
+        catch {startup::deck_lines $options} message
+        set message
+    }
+} -match glob -result {{option window must be given} {option window must be a number, not 'abc'} {option window must be above zero, not -1e-4} {unknown option step, *}}
 
 test startup-print "figures print as name = value lines" -body {
     startup::print {t_start_us 1510.0 tripped 0}

@@ -14,12 +14,12 @@ Detector reading across a step of the mean at xi
 * Both are enabled, with en_n on ground and enb on vdd, which also feeds the detector's followers.
 Vdd vdd 0 dc {vdd}
 Vboost boost 0 dc 0
-Xcore core_xi core_xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
+Xcore core_xi core_xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
 
 * Detector input, a 16 MHz sine on a mean that steps halfway
 Vmean mean 0 dc {mean_first} pwl(0 {mean_first} {half} {mean_first} {half + rise} {mean_second})
 Vswing xi mean dc 0 sin(0 {amplitude} 16meg)
-Xdet xi amp ref trip pbias nbias 0 vdd vdd 0 detector
+Xdet xi amp ref bias trip pbias nbias 0 vdd vdd 0 detector
 Edifference difference 0 amp ref 1
 
 .tran 4n {2 * half} 0 4n

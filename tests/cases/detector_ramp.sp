@@ -7,10 +7,10 @@ Detector trip and balance against a ramped swing
 * the detector's followers
 Vdd vdd 0 dc {vdd}
 Vboost boost 0 dc 0
-Xcore core_xi core_xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
+Xcore core_xi core_xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
 Vmean mean 0 dc 0.65
 Bswing xi mean v = (time / 200u) * 0.3 * sin(2 * 3.14159265 * 16e6 * time)
-Xdet xi amp ref trip pbias nbias 0 vdd vdd 0 detector
+Xdet xi amp ref bias trip pbias nbias 0 vdd vdd 0 detector
 .tran 4n 200u 0 4n
 .save v(xi) v(amp) v(ref) v(trip) v(xdet.trip_ref)
 .control

@@ -8,7 +8,7 @@ Vboost boost 0 dc {vdd} pwl(0 0 100u {vdd})
 Vamp amp 0 0
 Vref ref 0 dc {vdd} pwl(0 0 100u {vdd})
 * Enabled, with en_n on ground and enb on vdd
-Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
 
 .control
 * Solve the operating point with the boost on, then off, the pair toward the regulated mirror

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd}
 Vref ref 0 {vdd}
 * Enabled, with en_n on ground and enb on vdd
-Xcore xi xo boost 0 ref pbias nbias 0 vdd vdd 0 gm_core
+Xcore xi xo boost 0 ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
 
 * Code 15 at cap-high plus the pad, C0, no motional arm
 Cxi xi 0 18.7p

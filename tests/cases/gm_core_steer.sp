@@ -15,7 +15,7 @@ Vcm cm 0 dc {cm}
 Vd vd 0 dc 0
 Eamp amp cm vd 0 0.5
 Eref ref cm vd 0 -0.5
-Xcore xi xo boost amp ref pbias nbias 0 vdd vdd 0 gm_core
+Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
 
 .control
 * Take the common mode from the header, if it set one
@@ -37,7 +37,7 @@ while k le 4
   let i_reg = i_reg + abs(@m.xcore.xmro_{$&k}.msky130_fd_pr__pfet_01v8[id])
   let k = k + 1
 end
-let v_tail = v(xcore.tail)
+let v_tail = v(tail)
 let hr_tail = @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Write the sweep and report its size and common mode

@@ -15,7 +15,7 @@ Cx0 xi xo 2p
 .control
 run
 let half = @vdd[dc] / 2
-meas tran t_hold when v(xdut.xlatch.hold) = $&half fall = 1
+meas tran t_hold when v(xdut.hold) = $&half fall = 1
 let t_hold_us = (t_hold - 1e-6) * 1e6
 echo "t_hold_us = $&t_hold_us"
 .endc

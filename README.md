@@ -35,12 +35,12 @@ make test    # runs the unit tests, then signs off and prints the open items
 | prims/ | layout primitives: guard ring, interdigitated mirror, common-centroid pair, MIM array, folded resistor, block assembly |
 | cells/ | cell scripts (layout in Magic, netlist in tclsh) and hand-written schematics |
 | tcl/ | complex arithmetic, specification reader, ngspice runner, corner headers, the Pierce solver, the benches' helpers and the waveform measurements |
-| sizing/ | the sizing run, which writes reports/sizing.md |
+| sizing/ | the sizing run, which writes reports/sizing.md and the loop model's figures in reports/loop_model.txt |
 | benches/ | ngspice benches that sign-off runs, and the Tcl drivers of the start-up and steady benches |
-| scripts/ | runs outside CI: the start-up table at every corner, the start-up timing and the power-down hand sum |
+| scripts/ | runs outside CI: the start-up table at every corner, the mismatch characterisation (`make characterise`), the start-up timing and the power-down hand sum |
 | checks/ | the project's own layout checks (guard rings) |
 | signoff/ | the locked specification, the sign-off configuration and the open items |
 | tests/ | unit tests (`tclsh tests/all.tcl`), test inputs and planted faults |
-| reports/, doc/ | generated reports, design notes (gm_core, the detector and latch, the buffer, clock gate and power-down), the design-review table and the CI time table |
+| reports/, doc/ | generated reports, design notes (gm_core, the amplitude regulator, the detector and latch, the buffer, clock gate and power-down), the design-review table and the CI time table |
 
 The specification is signoff/xo16m.limits.toml, a locked copy that is never edited here.

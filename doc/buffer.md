@@ -45,7 +45,7 @@ No node that drives a gate is left floating, and no resistor carries a current. 
 
 ## Results on the schematic
 
-The steady bench (doc/detector.md) gives the figures below, from runs of `tclsh benches/steady.tcl -corner C` at each corner: duty_pct over the last 20 us at vdd / 2, and clk_least_pct, the shortest pulse after en falls as a share of the period. The ramp bench (benches/ramp.sp) gives boost_pct = 100 at every corner. The sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures, and over its 20 mismatch samples at tt the duty cycle lies between 49.9% and 52.6%.
+The steady bench (doc/detector.md) gives the figures below, from runs of `tclsh benches/steady.tcl -corner C` at each corner on the schematic of commit 745d704, before the integral path was added: duty_pct over the last settle window at vdd / 2, and clk_least_pct, the shortest pulse after en falls as a share of the period. The ramp bench (benches/ramp.sp) gives boost_pct = 100 at every corner. The sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures, and over its 20 mismatch samples at tt the duty cycle lies between 49.9% and 52.6%.
 
 | corner | duty (%) | shortest pulse after en falls (% of a period) | supply (uA) |
 |---|---|---|---|
@@ -57,6 +57,6 @@ The steady bench (doc/detector.md) gives the figures below, from runs of `tclsh 
 | ff_cold | 50.07 | 49.4 | 95.3 |
 | ff_hot | 48.87 | 50.7 | 176.9 |
 
-The pd bench gives 0.163 nA at tt, and reports/pd.md sums the leakage of every device that holds a node off its rail to the same figure within 0.1%, about half of it ngspice's gmin across the junctions.
+The pd bench gives 0.180 nA at tt on the present schematic, and reports/pd.md sums the leakage of every device that holds a node off its rail to the same figure within 0.1%, about half of it ngspice's gmin across the junctions.
 
 The duty cycle at tt is checked against a hand figure by tests/buffer_duty.test. It drives the buffer alone with a pure sine at xo, reads bin's amplitude and mean, and takes the trip point and the chain's delay from bin's values at clk's rising and falling crossings. The hand duty 50% - (100% / pi) asin((T - M) / A) agrees with the measured one within 1 point at 0.1 V and 0.2 V, where swapping the edges would move it by 7.7 and 3.4 points (46.10% measured against 46.23% by hand at 0.1 V). Note that the pure sine gives less than 50%, because the trip point lies above the mean to offset xo's distortion.

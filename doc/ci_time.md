@@ -4,28 +4,29 @@ Sign-off simulates the extracted netlist, so the time that CI takes is set mostl
 
 ## Devices
 
-The counts of gm_core, C_XI and C_XO are read from the netlists that `signoff run signoff/xo16m.toml` extracts (build/signoff/xo16m/netlists), dummies included. The detector, the latch, the buffer and the enable logic of xo16m have no layout yet, so their counts are those of the schematic cells/xo16m.spice, one instance a finger.
+The counts of gm_core, C_XI and C_XO are read from their netlists (cells/gm_core.spice and the emitted build/spice/c_xi.spice and c_xo.spice), one instance a device; the layout of gm_core draws some of them as several fingers, which LVS merges. The detector, the integrator, the latch, the buffer and the enable logic have no layout yet, so their counts are those of the schematic cells/xo16m.spice.
 
-| part | MOS | res_xhigh_po_0p35 | source |
-|---|---|---|---|
-| gm_core: reference and start-up (MN1, MSN, MN2, MSL, MSK) | 5 | 1 (R_B) | extracted |
-| gm_core: PMOS mirror row (MPT, MP2, MP1) | 6 | | extracted |
-| gm_core: fold, boost sink and switch (MF, MT, MK, MSW) | 4 | | extracted |
-| gm_core: pair with its two dummies | 10 | | extracted |
-| gm_core: difference and regulated mirrors (MBD, MBO, MRD, MRO) | 7 | | extracted |
-| gm_core: transconductor MG | 6 | 2 (R_F in two bodies) | extracted |
-| gm_core: power-down ties (n1, ns, nbias, pbias, nreg, nbd) | 6 | | extracted |
-| C_XI: four trim switches and holders | 4 | 4 | extracted |
-| C_XO: four trim switches and holders | 4 | 4 | extracted |
-| detector: bias sink, three followers with their sinks | 7 | 2 (bias, coupling) | schematic |
-| trip comparator, its output inverter and two power-down ties | 9 | | schematic |
-| boost latch: reset hold, two NOR2 and the boost NOR2 | 16 | | schematic |
-| enable: en_n, the NAND2 for enb and the pd inverter | 8 | | schematic |
-| squaring buffer: replica, input stage, two inverters, head and pull-down | 10 | 1 (R_BUF) | schematic |
-| clock gate: clocked inverter, ready inverter and the NOR2 for clk | 10 | | schematic |
-| whole xo16m | 112 | 14 | |
+| part | MOS | res_xhigh_po_0p35 |
+|---|---|---|
+| gm_core: reference and start-up (MN1, MSN, MN2, MSL, MSK) | 5 | 1 (R_B) |
+| gm_core: PMOS mirror row (MPT, MP2, MP1) | 6 | |
+| gm_core: fold, boost sink and switch (MF, MT, MK, MSW) | 4 | |
+| gm_core: pair with its two dummies | 10 | |
+| gm_core: pair diodes, A's fold and the regulated mirror (MAD, MAO, MAN, MAS, MBD, MBO, MRD, MRO) | 11 | |
+| gm_core: transconductor MG | 6 | 2 (R_F in two bodies) |
+| gm_core: power-down ties (n1, ns, nbias, pbias, nreg, nbd, na, nan) | 8 | |
+| integrator: copies, fold, steering pair and its current, two clamps and the hold switch | 10 | |
+| C_XI: four trim switches and holders | 4 | 4 |
+| C_XO: four trim switches and holders | 4 | 4 |
+| detector: bias sink, three followers with their sinks | 7 | 2 (bias, coupling) |
+| trip comparator, its output inverter and two power-down ties | 9 | |
+| boost latch: reset hold, two NOR2 and the boost NOR2 | 16 | |
+| enable: en_n, the NAND2 for enb and the pd inverter | 8 | |
+| squaring buffer: replica, input stage, two inverters, head and pull-down | 10 | 1 (R_BUF) |
+| clock gate: clocked inverter, ready inverter and the NOR2 for clk | 10 | |
+| whole xo16m | 128 | 14 |
 
-The resistors lie within the cap of 16. The MOS devices exceed the cap of 100 by 12. The plan's count allowed about 76 devices besides the two arrays (about 26 for the bias, mirror and transconductor and about 50 for the rest), and the block now holds 104. The larger items are the power-down ties (9), the enable logic that keeps the bias up until the clock gate has closed (8), the clock gate with ready (10) and the comparator's output inverter (2). At about 7 us a MOS instance a time point, the 12 extra instances cost about 8% of a transient run. Getting back under the cap means drawing the PMOS mirror row with one finger a device and the pair without its dummies, which the layout of gm_core must follow. That is left open with the layout of xo16m_core.
+The resistors lie within the cap of 16. The MOS devices exceed the cap of 100 by 28. The proportional-plus-integral regulator added 16 (the pair's own diodes and A's fold, two power-down ties and the integrator's ten). At about 7 us a MOS instance a time point, the 28 extra instances cost about 20% of a transient run. Getting back under the cap means drawing the PMOS mirror row with one finger a device, the pair without its dummies and fewer power-down ties, which the layout of xo16m_core must decide. That is left open with the layout of xo16m_core.
 
 ## Start-up transient
 

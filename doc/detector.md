@@ -11,12 +11,12 @@ xi is coupled into the node d through XCC (0.5 pF), and XRD (135 um, about 1 MOh
 | XRT, XMBS | gate bias, vdd less a quarter of I_ref through XRT (26 um) |
 | XMFP, XCPK, XMSP | peak follower (1 / 1 um) with its 1 pF hold capacitor and its sink |
 | XMFR, XMSR | replica follower, 32 times as wide, same gate level and sink: ref |
-| XMFT, XMST | trip replica, 11 times as wide: trip_ref |
+| XMFT, XMST | trip replica, 13.8 times as wide: trip_ref |
 | XMCA, XMCB, XMCT, XMCD, XMCO | trip comparator, trip_n low once amp rises above trip_ref |
 | XMTN, XMTP | output inverter with a high threshold (NMOS 0.42 / 2 um, PMOS 1 / 0.5 um): trip |
 | XMCU, XMCZ | power-down ties of cm and trip_n to vdd |
 
-Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 11 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of about 175 mV at -40 C, 207 mV at 27 C and 265 mV at 125 C, and the trip comparator fires at 81% to 86% of that. These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's input pair is 8 / 0.5 um a side, so its tail keeps its headroom at ss, -40 C. Its output can fall no lower than its tail node, about 0.35 V, which lies near the threshold of the latch's NMOS at ff, -40 C. A comparator that drove the latch directly set it falsely once the buffer began to switch (at ff_cold, 262 us after en, with 24 mV at xi), so the output inverter restores trip to the rails first. The followers' drains hang from enb, so with en low amp, ref and trip_ref are pulled to vss with no current (doc/buffer.md).
+Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 13.8 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of 175 to 182 mV at -40 C, 210 mV at 27 C and 265 to 271 mV at 125 C, and the trip comparator fires at 85.3% to 88.0% of that (the runs of reports/startup.md; with MFT 11 times as wide it fired at 81% to 86%). These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's input pair is 8 / 0.5 um a side, so its tail keeps its headroom at ss, -40 C. Its output can fall no lower than its tail node, about 0.35 V, which lies near the threshold of the latch's NMOS at ff, -40 C. A comparator that drove the latch directly set it falsely once the buffer began to switch (at ff_cold, 262 us after en, with 24 mV at xi), so the output inverter restores trip to the rails first. The followers' drains hang from enb, so with en low amp, ref and trip_ref are pulled to vss with no current (doc/buffer.md).
 
 The gate bias is chosen for the pair's window at ss, -40 C, 1.62 V (xo16m design review, DR16). There the pair's tail must stay above about 0.1 V and device A must stay saturated below a gate level of about 1.0 V (doc/gm_core.md, section Regulation), and ref and amp sit near 0.8 V. At ff, -40 C, 1.98 V they sit near 1.07 V, inside that corner's wider window.
 
@@ -24,37 +24,15 @@ The peak detector's release is set by its sink and hold capacitor, a droop of ab
 
 ## Results on the schematic
 
-The start-up bench (benches/startup.tcl, with its deck benches/startup.sp) runs xo16m from en rising with the crystal, trim code 15 and a largest step of 4 ns, in 20 us pieces. The block starts from power-down, so xi and xo first charge from about 30 mV through R_F, and the latch's hold covers that bias transient. The run stops at 1.51 ms after en when the latch has not tripped, and otherwise once settled after the trip, or at 2.5 ms. The deck judges settling as tcl/startup.tcl does: the mean of the per-cycle peak-to-peak of xi over the last 32 cycles must have moved less than 0.3% against the same mean 150 us earlier. tcl/startup.tcl then measures the per-cycle envelope of v(xi), half its peak-to-peak, and judges the run: it must have settled within 0.5% over the last 150 us, and the trip must lie between 80% and 90% of the settled value. The amplitude at the trip is read from the last whole cycle before it, because the trip switches the boost off and the bias step that follows swells the cycle it falls in by up to 10%. The envelope is taken on v(xi), as the specification's start-up row states it ("at xi"), and not on v(xi) - v(xo): while the boost is on, gm is far above its sustaining value and xo swings several times as far as xi, so an envelope of xi - xo would cross 90% of its settled value long before the crystal's energy does.
+The start-up bench (benches/startup.tcl, with its deck benches/startup.sp) runs xo16m from en rising with the crystal, trim code 15 and a largest step of 4 ns, in 20 us pieces. The block starts from power-down, so xi and xo first charge from about 30 mV through R_F, and the latch's hold covers that bias transient. The run stops at 1.51 ms after en when the latch has not tripped, and otherwise once settled after the trip, or at 2.5 ms. The settle window is three times the regulation loop's slowest closed-loop time constant at the run's corner, from reports/loop_model.txt (doc/regulator.md), and the driver gives the deck and tcl/startup.tcl the same window, period and enable time. The deck stops once the mean of the per-cycle peak-to-peak of xi over the last 32 cycles has moved less than 0.3% against the same mean one window earlier. tcl/startup.tcl then measures the per-cycle envelope of v(xi), half its peak-to-peak, and judges the run: it must have settled within 0.5% over the window, the trip must lie between 80% and 90% of the settled value, and the largest envelope after the trip (overshoot_pct) must lie at most 10% above it. The amplitude at the trip is read from the last whole cycle before it, because the trip switches the boost off and the bias step that follows swells the cycle it falls in by up to 10%. The envelope is taken on v(xi), as the specification's start-up row states it ("at xi"), and not on v(xi) - v(xo): while the boost is on, gm is far above its sustaining value and xo swings several times as far as xi, so an envelope of xi - xo would cross 90% of its settled value long before the crystal's energy does.
 
-The table below is reports/startup.md, which scripts/startup_table.tcl writes from runs of the bench at every corner outside sign-off. The sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures.
+reports/startup.md, which scripts/startup_table.tcl writes outside sign-off, gives at every corner the detector's balance, the settled amplitude, the trip's share, the overshoot, the start-up time and the supply before the trip and once settled. doc/regulator.md explains the figures.
 
-| corner | t_start (us) | amplitude at xi (mV) | trip (% of settled) | trip after en (us) | supply before the trip (uA) |
-|---|---|---|---|---|---|
-| tt | 354 | 201 | 85.4 | 354 | 584 |
-| tt_cold | 344 | 167 | 88.6 | 344 | 386 |
-| tt_hot | 401 | 260 | 86.1 | 401 | 914 |
-| ss_cold | error | | 93.5 | | |
-| ss_hot | 428 | 253 | 87.9 | 428 | 680 |
-| ff_cold | 345 | 172 | 85.8 | 345 | 544 |
-| ff_hot | 472 | 268 | 81.3 | 472 | 1315 |
-
-At ss_cold the bench ends with an error, as it must, because the trip comes at 93.5% of the settled amplitude. The detector's own trip point lies at 81% to 86% of its balance point at every corner (a ramp of a clean 16 MHz swing into the detector alone), so the spread comes from where the loop settles. At ss_cold, at 1.62 V, the loop settles about 10% below the detector's balance, and within 5% of it at the other corners. With a proportional loop of this gain, the settled amplitude moves with the share of the pair's tail that the transconductor needs. The designs tried on the way, in scratch runs that are not kept, were a single-sided pair of gain 16 (the band held at 2 of the 4 corners run), the difference mirror at gain 32 (3 of 6) and at gain 64 (3 of 6), and this one, which adds a faster trip comparator (5 of 7, and 6 of 7 once the comparator drove the latch through an inverter and the trip was read before the bias step). A higher loop gain, for example an integrating stage in the regulation path, would remove the offset, at the cost of a second slow pole that must be damped against the crystal envelope.
-
-The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node and the latch to their settled states. It runs in 10 us pieces until the rms swing of xi and the mean supply current over 2 us have each moved less than 0.25% over 20 us, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% over windows of whole cycles and measures over the last 20 us. It then stops on a rising edge of clk, drops en there and runs 2 us more, and fails when any clk pulse that ends after en falls is shorter than 40% of a period, when clk does not stay low, or when ready does not fall (tcl/clockout.tcl). The supply reaches the block through a bench filter of 10 ohm and 10 nF, because the 4 ns steps integrate the current pulses of the clock edges with an error of about 2.5% (114.3 uA against 117.1 uA at tt). The settling test compares 10 us means, because 2 us means of the supply wander by about 0.5% at tt_cold. The table below comes from runs of `tclsh benches/steady.tcl -corner C` at each corner, and the sign-off run of `.ci/run` on a clean clone of commit 745d704 gave the same figures.
-
-| corner | supply (uA) | duty (%) | amplitude at xi (mV) | drive in R1 (uW) | fosc (MHz) |
-|---|---|---|---|---|---|
-| tt | 117.1 | 51.17 | 200.5 | 13.7 | 16.00028 |
-| tt_cold | 93.9 | 52.26 | 166.3 | 9.4 | 16.00051 |
-| tt_hot | 159.1 | 50.23 | 259.9 | 23.5 | 16.00029 |
-| ss_cold | 97.8 | 50.45 | 159.8 | 10.4 | 15.99999 |
-| ss_hot | 160.7 | 52.98 | 252.4 | 25.7 | 16.00034 |
-| ff_cold | 95.3 | 50.07 | 171.9 | 8.5 | 16.00073 |
-| ff_hot | 176.9 | 48.87 | 267.8 | 21.3 | 16.00108 |
-
-Over the 20 mismatch samples at tt in that sign-off run the supply lies between 107 and 127 uA and the duty cycle between 49.9% and 52.6%. The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping. Because the steps are cut at the clock's edges, the step that sets the warping is sqrt(sum h^3 / sum h) over the settled span, not the mean step. fosc_mhz is still a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
+The steady bench (benches/steady.tcl, deck benches/steady.sp) starts from a preset: a 1 ns current pulse charges the crystal's motional capacitor to the corner's expected amplitude, and .ic sets the hold node, the latch, the peak detector and C_I to their settled states. It runs in 10 us pieces until the rms swing of xi and the mean supply current over 10 us have each moved less than 0.35% over one settle window, and tcl/steady.tcl then checks the per-cycle envelope and the supply against 0.5% over windows of whole cycles and measures over the last window. It then stops on a rising edge of clk, drops en there and runs 2 us more, and fails when any clk pulse that ends after en falls is shorter than 40% of a period, when clk does not stay low, or when ready does not fall (tcl/clockout.tcl). The supply reaches the block through a bench filter of 10 ohm and 10 nF, because the 4 ns steps integrate the current pulses of the clock edges with an error of about 2.5%. With -kick 1 the bench also gives the settled crystal a bench-only kick of about 5% and fits the envelope's recovery (recovery_tau_us), which reports/sizing.md compares with the loop model at tt. The trapezoidal rule runs the crystal about 1.3% slow at a 4 ns step, and the bench maps the measured frequency back through the rule's warping. Because the steps are cut at the clock's edges, the step that sets the warping is sqrt(sum h^3 / sum h) over the settled span, not the mean step. fosc_mhz is still a check of the oscillation, not a frequency figure; the loop bench gives fosc to 10 Hz.
 
 ### Checks of the figures
+
+These checks were run on the schematic of commit 745d704, before the integral path and its bench changes, and have not been repeated on the present schematic.
 
 The start-up bench at tt with a largest step of 1 ns gave t_start = 342.5 us against 354.3 us at 4 ns (+3.4%) and 202.4 mV against 201.2 mV, with `tclsh benches/startup.tcl -corner tt -step 1e-9` and `tclsh benches/startup.tcl -corner tt`. The start-up row keeps a margin of at least 68% at every corner that measured, far more than three times that difference, so the bench keeps the 4 ns step. Note that this holds only while the buffer's edges are near 1 ns (doc/buffer.md).
 

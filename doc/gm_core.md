@@ -1,10 +1,10 @@
 # gm_core
 
-gm_core holds the bias, the regulated mirror and the transconductor of xo16m. A constant-gm reference (MN1, MN2 and R_B) sets a current I_ref of a few microamps, and its start-up circuit (the leaker MSL, MSN and MSK) pulls the PMOS mirror gate pbias low until the reference runs. One PMOS row copies I_ref into the reference's two legs (MP2, MP1) and into the fold feed MPT. The NMOS fold diode MF, on nbias, mirrors that current into the pair's tail MT (2.7 units) and into the boost sink MK (1 unit). The common-centroid pair compares the detector's outputs: device A (gate ref) draws from the diode MRD of the regulated PMOS mirror, and device B (gate amp) draws from the diode MBD of a difference mirror, whose output MBO gives B's current back to MRD. MRD therefore carries the difference of the two sides, and the regulated mirror's output MRO, 64 times MRD, feeds xo. While boost is high, MSW adds the boost sink's current to MRD. The NMOS MG has its gate on xi and its drain on xo, and R_F from xo to xi biases it at its own drain voltage.
+gm_core holds the bias, the regulated mirror and the transconductor of xo16m. A constant-gm reference (MN1, MN2 and R_B) sets a current I_ref of a few microamps, and its start-up circuit (the leaker MSL, MSN and MSK) pulls the PMOS mirror gate pbias low until the reference runs. One PMOS row copies I_ref into the reference's two legs (MP2, MP1) and into the fold feed MPT. The NMOS fold diode MF, on nbias, mirrors that current into the pair's tail MT (2.7 units) and into the boost sink MK (1 unit). The common-centroid pair compares the detector's outputs, and each side draws from a PMOS diode of its own: device A (gate ref) from MAD on na, and device B (gate amp) from MBD on nbd. MAO copies A's current into the NMOS diode MAN, and MAS draws that copy from the diode MRD of the regulated PMOS mirror, while MBO gives B's current back to MRD. MRD therefore carries the difference of the two sides, and the regulated mirror's output MRO, 64 times MRD, feeds xo. The two drain currents stand on separate diodes so that the integral path of the amplitude regulation (subcircuit integrator in xo16m) can copy them, and na, nbd, nreg and tail are pins of gm_core for that path. While boost is high, MSW adds the boost sink's current to MRD. The NMOS MG has its gate on xi and its drain on xo, and R_F from xo to xi biases it at its own drain voltage.
 
 With no amplitude, ref lies above amp, the whole tail flows through A and the regulated current is at its largest. As the amplitude grows past the detector's reference, B takes over the tail, and at balance the two sides cancel in MRD, so the regulated current falls to nothing. The supply then carries only the fixed branches (the reference's legs, the fold feed, the tail and the leaker) and the regulated output, so the regulation lowers the supply current rather than diverting it. Because the difference doubles the slope and the mirror has a gain of 64, the loop's equilibrium lies within a few nUt of the detector's balance at every corner.
 
-While the block is off, en_n is high and enb low (in xo16m they are driven by pd and by enb = en or ready, so the bias stays up after en falls until the clock gate has closed; doc/buffer.md). Six small ties then hold every mirror gate and the start-up sense node at its rail (n1, ns and nbias at vss, pbias, nreg and nbd at vdd), and MSL is off, so the reference, the mirrors and MSK are all off.
+While the block is off, en_n is high and enb low (in xo16m they are driven by pd and by enb = en or ready, so the bias stays up after en falls until the clock gate has closed; doc/buffer.md). Eight small ties then hold every mirror gate and the start-up sense node at its rail (n1, ns, nbias and nan at vss, pbias, nreg, nbd and na at vdd), and MSL is off, so the reference, the mirrors and MSK are all off.
 
 | pin | direction | function |
 |---|---|---|
@@ -15,12 +15,16 @@ While the block is off, en_n is high and enb low (in xo16m they are driven by pd
 | ref | input | pair gate A, the detector's reference |
 | pbias | output | PMOS mirror gate, for the detector and the latch |
 | nbias | output | NMOS mirror gate, for the detector's sinks |
-| en_n | input | power-down when high, which ties n1, ns and nbias to vss and turns MSL off |
-| enb | input | complement of en_n, which ties pbias, nreg and nbd to vdd while low |
+| en_n | input | power-down when high, which ties n1, ns, nbias and nan to vss and turns MSL off |
+| enb | input | complement of en_n, which ties pbias, nreg, nbd and na to vdd while low |
+| nreg | analog | regulated diode MRD, for the integral path |
+| nbd | analog | pair side B's diode MBD, for the integral path |
+| na | analog | pair side A's diode MAD, for the integral path |
+| tail | analog | the pair's common source, for the integral path |
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
 
-The schematic is cells/gm_core.spice. It contains kit devices only, one instance a drawn finger or resistor body, so it holds the same 44 MOS and 3 res_xhigh_po_0p35 instances as the extracted layout.
+The schematic is cells/gm_core.spice. It contains kit devices only, 50 MOS and 3 res_xhigh_po_0p35 instances, each a drawn finger or resistor body except MAD, MAO, MBD, MBO, MAN and MAS, which are one instance each and are drawn as four fingers. The extracted layout therefore has 68 MOS fingers, which LVS merges back into the schematic's devices.
 
 ## Hand calculation
 
@@ -38,7 +42,7 @@ With C1 = C2 = 18.7 pF and C3 = 2 pF, 750 ohm needs gm = 4.05 mS. The start-up g
 
 ### Currents
 
-Every current is a multiple of I_ref. The PMOS unit is two fingers of 8 / 0.5 um, and MP2, MP1 and MPT are one unit each. The fold is MF (5 / 1 um), MT (13.5 / 1 um, 2.7 times MF) and MK (5 / 1 um, once MF). The difference mirror is MBD and MBO (8.8 / 0.5 um each). The regulated diode MRD is 2.2 / 0.5 um and the output MRO 4 x 35 / 0.5 um, a gain of 64. The largest regulated current is therefore 64 x 2.7 I_ref = 173 I_ref, and the start-up current 64 x 3.7 I_ref = 237 I_ref.
+Every current is a multiple of I_ref. The PMOS unit is two fingers of 8 / 0.5 um, and MP2, MP1 and MPT are one unit each. The fold is MF (5 / 1 um), MT (13.5 / 1 um, 2.7 times MF) and MK (5 / 1 um, once MF). The pair's diodes MAD and MBD and their copies MAO and MBO are 16 / 1 um each, and MAN and MAS are 8 / 2 um each, so A's current reaches MRD at 1:1 through two mirrors and B's through one. The pair itself has four fingers of 8 / 0.5 um a side. The regulated diode MRD is 2.2 / 0.5 um and the output MRO 4 x 35 / 0.5 um, a gain of 64. The largest regulated current is therefore 64 x 2.7 I_ref = 173 I_ref, and the start-up current 64 x 3.7 I_ref = 237 I_ref.
 
 The largest regulated current must hold the settled amplitude, not only sustain oscillation (xo16m design review, RM1). At ss, -40 C about 0.82 to 0.88 mS sustains the crystal, and the fundamental drain current is at most about twice the mean, so a peak of 0.3 V at xi needs at least 0.88 mS x 0.3 V / 2 = 131 uA. The large-signal model of reports/sizing.md (section Settled supply current) asks for 142 uA there. With I_ref = 2.96 uA, 173 I_ref is about 510 uA before the mirror's errors, and ngspice gives 424 uA. The regulation loop holds a smaller amplitude than 0.3 V (doc/detector.md), so the margin is wide.
 
@@ -73,7 +77,7 @@ R_F is two bodies of 67.5 um (0.99 MOhm). Across the crystal port it adds about 
 
 ## Devices
 
-Dummies stand only at the ends of the pair, whose offset sets the regulated amplitude. Every other row has none. Each row sits in a guard ring shared by its block: the transconductor, the reference with the fold, the boost switch and the NMOS ties, the pair, the resistors, and the PMOS rows with the PMOS ties in one n-well.
+Dummies stand only at the ends of the pair, whose offset sets the regulated amplitude. Every other row has none. MAD and MAO share one row in the pattern D O O D, two fingers a unit, and MBD and MBO share another. MAN and MAS form a common-centroid quad over two rows (N S above S N). Each row sits in a guard ring shared by its block: the transconductor, the reference with the fold, the boost switch and the NMOS ties, the pair, the resistors, MAN and MAS with the tie MXNA, and the PMOS rows with the PMOS ties in one n-well.
 
 | group | drain, gate, source | finger W (um) | L (um) | fingers |
 |---|---|---|---|---|
@@ -87,9 +91,13 @@ Dummies stand only at the ends of the pair, whose offset sets the regulated ampl
 | MT | tail, nbias, vss | 13.5 | 1 | 1 |
 | MK | nk, nbias, vss | 5 | 1 | 1 |
 | MSW | nreg, boost, nk | 2 | 0.5 | 1 |
-| pair A, B | nreg and nbd, ref and amp, tail | 4 | 0.5 | 4 each, ABBA, a dummy at each end |
-| MBD | nbd, nbd, vdd | 8.8 | 0.5 | 1 |
-| MBO | nreg, nbd, vdd | 8.8 | 0.5 | 1 |
+| pair A, B | na and nbd, ref and amp, tail | 8 | 0.5 | 4 each, ABBA, a dummy at each end |
+| MAD | na, na, vdd | 4 | 1 | 4 |
+| MAO | nan, na, vdd | 4 | 1 | 4 |
+| MAN | nan, nan, vss | 2 | 2 | 4 |
+| MAS | nreg, nan, vss | 2 | 2 | 4 |
+| MBD | nbd, nbd, vdd | 4 | 1 | 4 |
+| MBO | nreg, nbd, vdd | 4 | 1 | 4 |
 | MRD | nreg, nreg, vdd | 2.2 | 0.5 | 1 |
 | MRO | xo, nreg, vdd | 35 | 0.5 | 4 |
 | MG | xo, xi, vss | 40 | 0.3 | 6 |
@@ -99,6 +107,8 @@ Dummies stand only at the ends of the pair, whose offset sets the regulated ampl
 | MXPB | pbias, enb, vdd | 0.42 | 0.5 | 1 |
 | MXPR | nreg, enb, vdd | 0.42 | 0.5 | 1 |
 | MXPD | nbd, enb, vdd | 0.42 | 0.5 | 1 |
+| MXPA | na, enb, vdd | 0.42 | 0.5 | 1 |
+| MXNA | nan, en_n, vss | 0.42 | 0.5 | 1 |
 
 | resistor | from, to | bodies | body length (um) | typical value |
 |---|---|---|---|---|
@@ -107,7 +117,7 @@ Dummies stand only at the ends of the pair, whose offset sets the regulated ampl
 
 Every resistor is res_xhigh_po_0p35 with its third terminal on vss.
 
-The layout, cells/gm_core.tcl, has the transconductor, the reference block and the pair in the left column and the resistors, side by side, with the PMOS rows above them in the right column. The NMOS ties stand at the top of the reference block. The PMOS ties stand beside MRO in the n-well, between its source rail and its gate track, where MRO has no met2, so they add no height. Every pin reaches a met1 bus on its column's outer side, and straps below join the nets that both columns carry. vdd and enb reach only the right bus, which carries their ports. en_n reaches both buses, because MSL is in the n-well, and its port is on the left. The cell is 10,482 um2 in the sign-off run that checked it, larger than the first gm_core's 9,215 um2 because the single wide fingers stand in tall rows.
+The layout, cells/gm_core.tcl, has the transconductor, the reference block and the pair in the left column and the resistors, side by side, with the PMOS rows above them in the right column. The block of MAN and MAS stands beside the resistors, above the met2 stubs of their pads. The NMOS ties stand at the top of the reference block, except MXNA, which stands with MAN and MAS. The PMOS ties stand beside MRO in the n-well, between its source rail and its gate track, where MRO has no met2, so they add no height. Every pin reaches a met1 bus on its column's outer side, and straps below join the nets that both columns carry. vdd, enb and nan reach only the right bus, which carries the ports of vdd and enb. en_n reaches both buses, because MSL is in the n-well, and its port is on the left, as is tail's. The cell is 11,060 um2 by `signoff run signoff/xo16m.toml --only drc,lvs`. It is larger than the first gm_core's 9,215 um2 because the single wide fingers stand in tall rows, and larger than the 10,482 um2 before the A-side mirrors because the pair's row is taller and the buses carry three more lines and one more strap.
 
 ## Results at the seven corners
 
@@ -124,7 +134,7 @@ foreach corner {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} {
 EOF
 ```
 
-Both tables come from that command. Headroom is the source-drain (or drain-source) voltage less the saturation voltage. The start-up current is MRO's output with the boost on, and the largest regulated current is MRO's output with the boost off. The reference starts at every corner.
+Both tables come from that command, run on the schematic of commit adb0576, before the pair was widened to 8 um fingers and given its own diodes; they have not been rerun since. The pair's new diodes change neither the reference nor the transconductor's bias. Headroom is the source-drain (or drain-source) voltage less the saturation voltage. The start-up current is MRO's output with the boost on, and the largest regulated current is MRO's output with the boost off. The reference starts at every corner.
 
 | corner | I_ref (uA) | tail (uA) | start-up into MG (uA) | gm (mS) | gm/Id (1/V) | v(xi) (V) | largest regulated (uA) | gm, boost off (mS) | supply, boost on (uA) | supply, boost off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +160,7 @@ The reference spans 2.96 to 10.4 uA, a ratio of 3.5 between ss, -40 C and ff, 12
 
 ## Regulation
 
-tests/gm_core_steer.test sweeps the pair's differential input, vd = amp - ref, from -0.3 V to +0.3 V at a common mode of 0.85 V with the boost off (deck tests/cases/gm_core_steer.sp, judged by tcl/steer.tcl). The supply current must fall from its largest value at the negative end to its least, by at least 80% of the regulated output, never rise by more than 1% of its largest between steps, and end within that 1% of its least. A branch that is only diverted, with the supply flat, fails. The run on the present schematic gave these figures, with the least reached at balance (vd = +0.01 V), where the difference mirror takes the whole output away.
+tests/gm_core_steer.test sweeps the pair's differential input, vd = amp - ref, from -0.3 V to +0.3 V at a common mode of 0.85 V with the boost off (deck tests/cases/gm_core_steer.sp, judged by tcl/steer.tcl). The supply current must fall from its largest value at the negative end to its least, by at least 80% of the regulated output, never rise by more than 1% of its largest between steps, and end within that 1% of its least. A branch that is only diverted, with the supply flat, fails. The run on the schematic of commit adb0576 gave these figures, with the least reached at balance (vd = +0.01 V), where the difference mirror takes the whole output away. On the present schematic, whose pair has its own diodes and a fold into the regulated diode, the same test gave 430.8 uA largest and 17.9 uA least at ss_cold (at vd = +0.22 V) and 1794.6 uA and 62.4 uA at ff_hot (at vd = +0.30 V), with a least tail headroom of 117 mV and 106 mV; the integral path is not in that deck.
 
 | corner | largest supply (uA) | least supply (uA) | regulated output at the largest (uA) | least tail headroom (mV) |
 |---|---|---|---|---|
