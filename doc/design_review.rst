@@ -174,8 +174,8 @@ specification in use, minor ones could hide a fault or cost margin.
        ss, -40 C. The sizing run sums the settled supply at every corner.
      - tests/gm_core_steer.test (supply falls at ss_cold and ff_hot); reports/sizing.md, section
        Settled supply current; the current row
-     - open (the sweep and the sum pass, and the steady bench gives at most 177 uA with the
-       buffer on the schematic; the row waits for the layout)
+     - open (the sweep and the sum pass, and the steady bench gives at most 212 uA with the
+       buffer and the integral path on the schematic; the row waits for the layout)
    * - RM2
      - The device caps could not hold the core.
      - serious
@@ -197,9 +197,8 @@ specification in use, minor ones could hide a fault or cost margin.
      - serious
      - The steady bench is budgeted at 2 minutes a run, preset at each corner's settled state.
      - doc/ci_time.md; the steady bench's settle test
-     - open (with the buffer, the steady runs take 90 to 198 s each in the two-core CI run, and
-       140 to 320 us of simulated time from the preset, so several exceed 2 minutes a run on the
-       schematic; doc/ci_time.md)
+     - open (with the integral path the steady runs take 267 to 658 s each in the eight-core CI run
+       of a local commit of this change that did not land, because the supply rings for 300 to 500 us from the presets; doc/ci_time.md)
    * - RM5
      - Stopping every start-up run at 1.51 ms reports 1510 for a run that tripped and would pass.
      - serious

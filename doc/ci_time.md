@@ -48,37 +48,36 @@ A 2 ns step moves the 0.9 V time by less than 1% and a 4 ns step by 4%. The star
 
 ## Transient benches
 
-Sign-off runs the start-up bench at the seven corners and the steady bench at the seven corners and at 20 mismatch samples at tt, each run on one thread. The run times below come from the file times of each run's folder in the sign-off run of the timed CI run below, two runs side by side on two cores, and the time points from each run's log.
+Sign-off runs the start-up bench at the seven corners and the steady bench at the seven corners and at 20 mismatch samples at tt, each run on one thread. The run times below come from the file times of each run's folder in the sign-off run of the CI run below, on eight cores with eight sign-off runs and three niced runs of `make characterise` side by side, so each run had somewhat less than a core; the time points come from each run's log.
 
 | bench | runs | run time (s) | time points | budget a run |
 |---|---|---|---|---|
-| startup | 7 corners | 281 to 346 | 158,000 to 204,000 | 8 minutes |
-| steady | 7 corners and 20 samples | 90 to 198 | 47,000 to 98,000 | 2 minutes |
+| startup | 7 corners | 536 to 835 | 207,000 to 325,000 | 8 minutes |
+| steady | 7 corners and 20 samples | 267 to 658 | 111,000 to 226,000 | 1 minute (plan: 2 minutes extracted) |
 
-The start-up runs fit their budget on the schematic. The steady runs do not: ss_cold took 198 s and its run 320 us to settle, and several others took over 120 s. The steady preset charges the motional arm to a little below the expected amplitude, and the regulated current then settles with a tail of about 50 us, so the run length is set by the time to get within 0.35% over 20 us. Presetting the amplitude and the detector's peak node at their settled values should shorten it. That has not been tried. The extracted netlist adds the wiring's capacitance and, for xo16m, its resistance, so the budgets must be measured again once xo16m is laid out.
+Neither bench fits its budget on the schematic. The start-up runs grew with the settle window, three times the loop model's slowest closed-loop time constant (24 to 50 us, reports/loop_model.txt), and with chgtol = 1e-16 in both decks (about 20% of run time, doc/regulator.md). The steady runs are 4 to 11 times over the issue's minute: from the presets (amplitude, peak, latch and C_I) the supply current still rings for 300 to 500 us, because the block's xi and xo means and the regulated current start far from their settled values, so the deck's settle limit had to grow from 400 us to 700 us. Presetting those nodes as well has not been tried. This is an open item.
 
 ## Timed CI run
 
-The whole of `.ci/run` took 3374 s (56 minutes) of wall time on two cores, run as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a clean clone of commit 745d704 beside a copy of shared/, on 2026-12-22. It ended with SIGNOFF OPEN, every failure being on signoff/pending. That exceeds the budget of 45 minutes on two cores and stays within 60. The items that set it are the steady bench's 27 runs (about 3,250 core-seconds), the start-up bench's 7 runs (about 2,150 core-seconds) and the no_boost fault's untripped start-up run to 1.51 ms.
+No two-core run of `.ci/run` was made for this change; the time it would take is not measured. The run below is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of a local commit of this change (5dd29f8, which did not land) beside a copy of shared/, on eight cores, on 2026-12-22, while three runs of `make characterise` shared the machine at a lower priority. It took 4349 s (72 minutes) and ended with SIGNOFF FAIL: every spec failure was on signoff/pending, but the fault async_clock_stop was not caught, because the steady bench at tt in the patched copy did not settle within its 700 us limit (the supply moved 1% over the last 122 us window), so the command failed before the disable case. That run is therefore not a green CI run, and this change did not land. From the core-seconds of its runs (about 4,450 for the seven start-up runs, about 12,200 for the 27 steady runs, the sizing run with its steady kick at tt, and the tests), a two-core run would take well over 60 minutes, which is over the budget and an open item.
 
-The steps before sign-off are read from the same run's log.
+The steps are read from the file times of the same run's clone.
 
 | step | wall time (s) |
 |---|---|
-| `make clean` and `make` (every GDS, the emitted netlists and reports/sizing.md) | 32 |
-| `tclsh tests/all.tcl` (497 tests, with their Magic and ngspice runs) | 121 |
-| `make guard-rings` (the guard-ring check on seven layouts) | 1 |
+| `make clean` and `make` (every GDS, the emitted netlists, reports/sizing.md with the steady bench's kick at tt) | about 900 |
+| `tclsh tests/all.tcl` and `make guard-rings` (663 tests, one a listed miss, with their Magic and ngspice runs) | about 225 |
 | `signoff run signoff/xo16m.toml`, by difference | about 3220 |
 
 The sign-off log gives each check's own time. Its checks run side by side, so these times overlap and do not add up to the total.
 
 | check | items | time (s) |
 |---|---|---|
-| lock | 3 | 0 |
-| drc (Magic's full deck and the KLayout deck) | 8 cells | 14 |
-| lvs | 8 cells | 297 |
-| pex | 8 cells | 297 |
-| spec (yin, loop, pd and ramp, startup at seven corners, steady at seven and 20 samples, all on the schematic) | 20 items | 2784 |
-| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing, no_boost, async_clock_stop) | 6 | 432 |
+| lock | 3 | 1 |
+| drc (Magic's full deck and the KLayout deck) | 8 cells | 18 |
+| lvs | 8 cells | 3 |
+| pex | 8 cells | 3 |
+| spec (yin, loop, pd and ramp, startup at seven corners, steady at seven and 20 samples, all on the schematic) | 20 items | 2251 |
+| faults (short_bias_res, no_guard_ring, mirror_quarter, mim_spacing, no_boost, async_clock_stop) | 6 | 969 |
 
 The transient benches take most of the time. On the extracted xo16m they will cost more, so this table is to be renewed once xo16m is laid out.

@@ -27,17 +27,17 @@ MCL holds ci just below the steering range (about 0.15 V below ref at tt and 0.2
 
 ## Loop dynamics
 
-reports/sizing.md models the loop at every corner about the detector's balance, with both paths, the detector's release, the steering nodes and the envelope's own leak, and gives the crossover, the phase margin, the integral zero, the slowest closed-loop time constant and C_I (reports/loop_model.txt holds the same figures for the benches). The start-up and steady benches take their settle windows as three times that slowest time constant (bench::settle_window). The model puts the integral zero above a third of the crossover at every corner and the phase margin under 60 degrees at tt, tt_cold and ff_cold, against the plan's rules. Its second simulation fails too: after a 5% kick at tt the steady bench's envelope recovers with 17.1 us against the model's 9.7 us, a ratio of 0.57 where the plan asks for 30%, and tests/sizing.test keeps that case as a listed miss (knownMiss). The start-up runs also show the supply current ringing once or twice after the trip with a period of about 130 us at tt, slower than the model predicts. The model leaves out the transconductor's gate bias, which follows the regulated current through R_F and the load capacitors with a time constant near 15 us, and that is the likeliest missing pole; it has not been tried.
+reports/sizing.md models the loop at every corner about the detector's balance, with both paths, the detector's release, the steering nodes and the envelope's own leak, and gives the crossover, the phase margin, the integral zero, the slowest closed-loop time constant and C_I (reports/loop_model.txt holds the same figures for the benches). The start-up and steady benches take their settle windows as three times that slowest time constant (bench::settle_window). The model puts the integral zero above a third of the crossover at every corner and the phase margin under 60 degrees at tt, tt_cold and ff_cold, against the plan's rules. Its second simulation fails too: after a 5% kick at tt the steady bench's envelope recovers with 17.1 us against the model's 9.7 us, a ratio of 0.57 where the plan asks for agreement within 30%, and tests/sizing.test keeps that case as a listed miss (knownMiss). The start-up runs also show the supply current ringing once or twice after the trip with a period of about 130 us at tt, slower than the model predicts. The model leaves out the transconductor's gate bias, which follows the regulated current through R_F and the load capacitors with a time constant near 15 us, and that is the likeliest missing pole; it has not been tried.
 
 ## Results
 
-reports/startup.md gives the figures at every corner, from `tclsh scripts/startup_table.tcl -jobs 4` on this schematic. At the corners where the start-up bench finished (tt_cold, ss_cold, ss_hot) the trip lies at 84.9% to 86.3% of the settled amplitude and the overshoot at 0.8% to 7.1%. The bench rejected the other four runs: the overshoot was 11.5% at tt and 11.7% at tt_hot, the trip came at 78.6% at ff_hot, and at ff_cold the latch flipped at 40.7% (section Simulation notes). The settled amplitude lies 2.7% to 3.5% above the detector's balance, which the ramp of tests/cases/detector_ramp.sp measures with a clean sine. About 1 point of that is the integrator's null (+1.5 to +2.5 mV) and the rest is xi's distortion, which puts its positive peak, which the follower reads, below half its peak-to-peak.
+reports/startup.md gives the figures at every corner, from `tclsh scripts/startup_table.tcl -jobs 4` on this schematic. At the corners where the start-up bench finished (tt_cold, ss_cold, ss_hot) the trip lies at 84.9% to 86.3% of the settled amplitude and the overshoot at 0.8% to 7.1%. The bench rejected the other four runs: the overshoot was 11.5% at tt and 11.7% at tt_hot, the trip came at 78.6% at ff_hot, and at ff_cold the latch flipped at 40.7% (section Simulation notes). The settled amplitude lies 2.7% to 3.5% above the detector's balance, which the ramp of tests/cases/detector_ramp.sp measures with a clean sine. About 1 point of that is the integrator's null (+1.5 to +2.5 mV). The rest is most likely xi's distortion, which puts the positive peak that the follower reads below half the peak-to-peak, but no run has separated the two.
 
 The trip replica MFT is 13.8 times the peak follower's width (11 before), and the detector alone then trips at 85.3% to 88.0% of its balance. In the loop the trip falls about 3 points lower, because the settled amplitude lies above the balance, and at ff, 125 C a further 4 to 6 points lower, where the envelope grows fastest as it reaches the trip.
 
 After the trip the boost ends, but the regulated branch still carries both paths at their largest, and the envelope grows until the pair has steered enough current away. Where the reference current is high against the need (tt, tt_hot and the ff corners), this overshoot exceeds 10%. The start-up bench ends with an error above 10% (PI3), so those corners fail the start-up row and stand in signoff/pending with their figures. Scratch runs with a tail of 4.5 I_ref, a C_I of 2 pF or a lower clamp 0.4 to 0.6 V below ref each left the overshoot above 10% at two or more corners.
 
-The 20 fixed-seed samples at ss_cold and at ff_hot are in reports/startup_mc.md (`make characterise`), with the start-up at ss_cold with the no_boost patch applied to a copy.
+The 20 fixed-seed samples at ss_cold and at ff_hot are in reports/startup_mc.md (`make characterise`), with the start-up at ss_cold with the no_boost patch applied to a copy. At ss_cold 7 of the 20 samples trip outside 80% to 90% (78.7% to 96.7%), a spread of several points a side where the corners move the trip by under 2 points. The integral path removes the loop's own offset, so what is left is mostly the detector's: the peak follower MFP is 1 / 1 um and the three followers each have their own 0.42 / 5 um sink, so their offsets against each other move both the balance and the trip level by several millivolts. That is reasoned from the sizes and was not separated by a run. The regulated branch alone (no_boost) starts at ss_cold in 437.7 us, under startup_worst's 1500 us, so that fault is not caught.
 
 ## Simulation notes
 
