@@ -198,7 +198,8 @@ specification in use, minor ones could hide a fault or cost margin.
      - The steady bench is budgeted at 2 minutes a run, preset at each corner's settled state.
      - doc/ci_time.md; the steady bench's settle test
      - open (with the integral path the steady runs take 267 to 658 s each in the eight-core CI run
-       of a local commit of this change that did not land, because the supply rings for 300 to 500 us from the presets; doc/ci_time.md)
+       of a local commit of this change that did not land, because the supply rings for 300 to
+       500 us from the presets; doc/ci_time.md)
    * - RM5
      - Stopping every start-up run at 1.51 ms reports 1510 for a run that tripped and would pass.
      - serious

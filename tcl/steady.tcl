@@ -71,9 +71,10 @@ proc steady::until {rows time} {
 
 # Give the header lines that carry the settle and recovery constants to the deck
 #
-# The deck stops judging at 700 us, or after one mean and six spans where that
-# is later, and runs on kick_length after a kick. From the presets the supply
-# rings for 300 to 500 us at some corners before it settles within 0.5%.
+# The deck stops judging at 1000 us, or after one mean and eight spans where
+# that is later, and runs on kick_length after a kick. From the presets the
+# supply rings for 300 to 500 us at some corners before it settles within 0.5%,
+# and at tt a run took 760 us.
 proc steady::deck_lines {options} {
     set options [waveform::options $options {kick 0 kick_current 0 kick_length 0} {span average} {span average}]
     dict with options {}
@@ -83,7 +84,7 @@ proc steady::deck_lines {options} {
     if {$kick && ($kick_current <= 0 || $kick_length <= 0)} {
         error "a kick needs a kick_current and a kick_length above zero"
     }
-    set limit [expr {max(700e-6, $average + 6 * $span)}]
+    set limit [expr {max(1000e-6, $average + 8 * $span)}]
     set length [expr {$limit + $average + $kick * $kick_length + 5e-6}]
     return [list \
         [format ".csparam settle_span=%.10g" $span] \

@@ -438,13 +438,13 @@ test steady-until "rows up to a time keep a row at that time and none after" -bo
 } -result {{{0 a} {1e-9 b} {2e-9 c}} {{0 a} {1e-9 b} {2e-9 c}} {{0 a} {1e-9 b} {2e-9 c} {3e-9 d}}}
 
 # Deck constants
-test steady-deck-lines "the deck gets the span, the mean, a limit of one mean and six spans, and the run length" -body {
+test steady-deck-lines "the deck gets the span, the mean, a limit of one mean and eight spans, and the run length" -body {
     list [steady::deck_lines {span 120e-6 average 10e-6}] \
         [lrange [steady::deck_lines {span 60e-6 average 10e-6 kick 1 kick_current 1.6e-4 kick_length 60e-6}] 2 end]
-} -result {{{.csparam settle_span=0.00012} {.csparam settle_average=1e-05} {.csparam settle_limit=0.00073}\
-{.csparam kick_on=0} {.csparam kick_current=0} {.csparam kick_length=0} {.param run_length=0.000745}}\
-{{.csparam settle_limit=0.0007} {.csparam kick_on=1} {.csparam kick_current=0.00016} {.csparam kick_length=6e-05}\
-{.param run_length=0.000775}}}
+} -result {{{.csparam settle_span=0.00012} {.csparam settle_average=1e-05} {.csparam settle_limit=0.001}\
+{.csparam kick_on=0} {.csparam kick_current=0} {.csparam kick_length=0} {.param run_length=0.001015}}\
+{{.csparam settle_limit=0.001} {.csparam kick_on=1} {.csparam kick_current=0.00016} {.csparam kick_length=6e-05}\
+{.param run_length=0.001075}}}
 
 test steady-deck-lines-bad "a kick without its size, a kick of 2 and a missing span fail" -body {
     lmap options {{span 60e-6 average 10e-6 kick 1} {span 60e-6 average 10e-6 kick 2} {average 10e-6}} {

@@ -55,11 +55,11 @@ Sign-off runs the start-up bench at the seven corners and the steady bench at th
 | startup | 7 corners | 536 to 835 | 207,000 to 325,000 | 8 minutes |
 | steady | 7 corners and 20 samples | 267 to 658 | 111,000 to 226,000 | 1 minute (plan: 2 minutes extracted) |
 
-Neither bench fits its budget on the schematic. The start-up runs grew with the settle window, three times the loop model's slowest closed-loop time constant (24 to 50 us, reports/loop_model.txt), and with chgtol = 1e-16 in both decks (about 20% of run time, doc/regulator.md). The steady runs are 4 to 11 times over the issue's minute: from the presets (amplitude, peak, latch and C_I) the supply current still rings for 300 to 500 us, because the block's xi and xo means and the regulated current start far from their settled values, so the deck's settle limit had to grow from 400 us to 700 us. Presetting those nodes as well has not been tried. This is an open item.
+Neither bench fits its budget on the schematic. The start-up runs grew with the settle window, three times the loop model's slowest closed-loop time constant (24 to 50 us, reports/loop_model.txt), and with chgtol = 1e-16 in both decks (about 20% of run time, doc/regulator.md). The steady runs are 4 to 11 times over the issue's minute: from the presets (amplitude, peak, latch and C_I) the supply current still rings for 300 to 500 us, because the block's xi and xo means and the regulated current start far from their settled values, so the deck's settle limit had to grow from 400 us, first to 700 us and then to 1000 us (below). Presetting those nodes as well has not been tried. This is an open item.
 
 ## Timed CI run
 
-No two-core run of `.ci/run` was made for this change; the time it would take is not measured. The run below is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of a local commit of this change (5dd29f8, which did not land) beside a copy of shared/, on eight cores, on 2026-12-22, while three runs of `make characterise` shared the machine at a lower priority. It took 4349 s (72 minutes) and ended with SIGNOFF FAIL: every spec failure was on signoff/pending, but the fault async_clock_stop was not caught, because the steady bench at tt in the patched copy did not settle within its 700 us limit (the supply moved 1% over the last 122 us window), so the command failed before the disable case. That run is therefore not a green CI run, and this change did not land. From the core-seconds of its runs (about 4,450 for the seven start-up runs, about 12,200 for the 27 steady runs, the sizing run with its steady kick at tt, and the tests), a two-core run would take well over 60 minutes, which is over the budget and an open item.
+No two-core run of `.ci/run` was made for this change; the time it would take is not measured. The run below is `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of a local commit of this change (5dd29f8, which did not land) beside a copy of shared/, on eight cores, on 2026-12-22, while three runs of `make characterise` shared the machine at a lower priority. It took 4349 s (72 minutes) and ended with SIGNOFF FAIL: every spec failure was on signoff/pending, but the fault async_clock_stop was not caught, because the steady bench at tt in the patched copy did not settle within its 700 us limit (the supply moved 1% over the last 122 us window), so the command failed before the disable case. That run is therefore not a green CI run, and this change did not land. With the limit raised to 1000 us, the same patched run at tt settled at about 760 us, took 644 s, and printed 'clk has a runt after en falls', so the fault is caught there; the whole of `.ci/run` has not been run again with that limit. From the core-seconds of its runs (about 4,450 for the seven start-up runs, about 12,200 for the 27 steady runs, the sizing run with its steady kick at tt, and the tests), a two-core run would take well over 60 minutes, which is over the budget and an open item.
 
 The steps are read from the file times of the same run's clone.
 
