@@ -465,15 +465,7 @@ proc sizing::approach {rows trip_level {options {}}} {
     # Fit a straight line to the log of the gap
     set xs [lrange $times $first $last]
     set ys [lmap gap [lrange $gaps $first $last] {expr {log($gap)}}]
-    set x_mean [waveform::average $xs]
-    set y_mean [waveform::average $ys]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
-        set sxx [expr {$sxx + ($x - $x_mean) * ($x - $x_mean)}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    set slope [waveform::slope $xs $ys]
     if {$slope >= 0} {
         error "the gap to the settled envelope does not fall between [expr {100 * $high}]% and [expr {100 * $low}]%"
     }
@@ -1226,15 +1218,7 @@ proc sizing::recovery {envelopes {options {}}} {
     }
 
     # Fit a straight line to ln|gap|
-    set x_mean [waveform::average $xs]
-    set y_mean [waveform::average $ys]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    set slope [waveform::slope $xs $ys]
     if {$slope >= 0} {
         error "the gap does not shrink over the fitted bins"
     }

@@ -372,15 +372,7 @@ proc steady::recovery {rows options} {
     }
 
     # Fit a line through ln|gap|
-    set time_mean [waveform::average $times]
-    set log_mean [waveform::average $logs]
-    set moment 0.0
-    set spread 0.0
-    foreach time $times log $logs {
-        set moment [expr {$moment + ($time - $time_mean) * ($log - $log_mean)}]
-        set spread [expr {$spread + ($time - $time_mean) ** 2}]
-    }
-    set slope [expr {$moment / $spread}]
+    set slope [waveform::slope $times $logs]
     if {$slope >= 0} {
         error "the gap does not shrink over the fitted bins"
     }

@@ -229,6 +229,25 @@ proc waveform::average {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# Give the least-squares slope of ys against xs
+proc waveform::slope {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "a slope needs two or more points, as many x as y, not [llength $xs] and [llength $ys]"
+    }
+    set x_mean [average $xs]
+    set y_mean [average $ys]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+    }
+    if {$sxx == 0} {
+        error "a slope needs two or more distinct x values"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
 # Average the last count values and the count values that end gap earlier
 proc waveform::ends {values gap count} {
     set total [llength $values]

@@ -507,4 +507,15 @@ test steady-warp-step-short {a span with one sample fails} -body {
     steady::warp_step {{0.0 0.0} {1e-6 0.0}} 0.5e-6
 } -returnCodes error -match glob -result {fewer than two samples*}
 
+# Least-squares slope shared by the recovery fits
+test steady-slope-hand "the slope of ln(gap) of a 10 us decay is -1e5 per second, and points off the line pull it as by hand" -body {
+    set times {0 1e-6 2e-6 3e-6}
+    list [format %.6g [waveform::slope $times [lmap t $times {expr {-$t / 10e-6}}]]] \
+        [format %.6g [waveform::slope {0 1 2} {0 1 4}]] [format %.6g [waveform::slope {0 1 2} {4 1 0}]]
+} -result {-100000 2 -2}
+
+test steady-slope-refused "a slope needs two points, as many x as y, and distinct x" -body {
+    list [catch {waveform::slope {1} {2}} a] [catch {waveform::slope {1 2} {2}} b] [catch {waveform::slope {1 1} {2 3}} c] $c
+} -result {1 1 1 {a slope needs two or more distinct x values}}
+
 cleanupTests
