@@ -18,7 +18,7 @@ XPD_P pd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
 Xcore xi xo boost amp ref pbias nbias pd enb nreg nbd na tail vdd vss gm_core
 
 * Integral path of the amplitude regulation
-Xint ref bias nbias na nbd nreg tail hold enb vdd vss integrator
+Xint ref bias nbias na nbd nreg tail hold tripped enb vdd vss integrator
 
 * Amplitude detector and boost latch
 Xdet xi amp ref bias trip pbias nbias pd enb vdd vss detector
@@ -63,12 +63,13 @@ XMST trip_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
 
 * Trip comparator: trip_n falls once amp rises above trip_ref. Its low level
 * is the tail node, about 0.35 V, so an inverter with a high threshold
-* restores trip to the rails before it reaches the latch.
-XMCA cm trip_ref ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-XMCB trip_n amp ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+* restores trip to the rails before it reaches the latch. The pair and the
+* load are large because their mismatch set most of the trip's spread.
+XMCA cm trip_ref ctail vss sky130_fd_pr__nfet_01v8 w=16 l=2
+XMCB trip_n amp ctail vss sky130_fd_pr__nfet_01v8 w=16 l=2
 XMCT ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1
-XMCD cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-XMCO trip_n cm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XMCD cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+XMCO trip_n cm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
 XMTN trip trip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XMTP trip trip_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 
@@ -113,30 +114,41 @@ XMEN2 boost tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
 * Integral path of the amplitude regulation
 *
 * MAI and MBI copy the pair's two drain currents from their diodes na and nbd,
-* at about 1/640. MBI's copy charges ci, and MAF, MAC fold MAI's copy and draw
-* it from ci, so C_I integrates I_B - I_A: it rises while the amplitude lies
+* at 1/640 by size and about 1/370 in simulation at tt. MBI's copy charges ci,
+* and MAF, MAC fold MAI's copy and draw it from ci, so C_I integrates
+* I_B - I_A: it rises while the amplitude lies
 * above the detector's balance and falls below it. The copies and the fold are
-* long (20 um and 8 um) instead of cascoded, because a cascoded fold left ci no
-* headroom at ss_cold, and their output conductance moves the null by about
-* 2 mV across ci's range. The steering pair MS1 (gate ref) and MS2 (gate ci)
-* splits the bounded current MST, and MS1's share is drawn from the regulated
-* diode nreg, so in the settled state, with the pair balanced, this path
-* carries the whole regulated input. MCL, a weak follower from the detector's
-* gate bias, clamps ci just below the steering range, where MS1 takes all of
-* MST, and MCH clamps it above. While hold is high MHI pulls ci low, so the
-* path starts at its largest current.
-.subckt integrator ref bias nbias na nbd nreg tail hold enb vdd vss
+* long instead of cascoded, because a cascoded fold left ci no headroom at
+* ss_cold. They are also large, because their mismatch set most of the spread
+* of the null. Each copy is two 1 / 20 um devices in series, since the models
+* have no bin above L = 20 um. The steering pair MS1 (gate ref) and MS2 (gate
+* ci) splits the bounded current MST, and MS1's share is drawn from the
+* regulated diode nreg, so in the settled state, with the pair balanced, this
+* path carries the whole regulated input. MCL, a weak follower from the
+* detector's gate bias, clamps ci just below the steering range, where MS1
+* takes all of MST, and MCH clamps it above. While hold is high MHI pulls ci
+* low, so the path starts at its largest current.
+*
+* CK kicks ci when the latch trips. The step of tripped lifts ci off the lower
+* clamp into the steering range, so the path gives up its largest current while
+* the envelope is still rising past the balance, which would otherwise
+* overshoot. tripped falls only when hold rises, so the opposite step at reset
+* lands while MHI holds ci low.
+.subckt integrator ref bias nbias na nbd nreg tail hold tripped enb vdd vss
 
 * Copies of the pair's drain currents
-XMBI ci nbd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMAI af na vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMBI_1 bi nbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+XMBI_2 ci nbd bi vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+XMAI_1 ai na vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20
+XMAI_2 af na ai vdd sky130_fd_pr__pfet_01v8 w=1 l=20
 
 * Fold of A's copy into ci
-XMAF af af vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
-XMAC ci af vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+XMAF af af vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
+XMAC ci af vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
 
-* Integrating capacitor C_I
+* Integrating capacitor C_I and the kick at the trip
 XCI ci vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCK tripped ci sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Steering of the bounded current MST into the regulated diode
 XMS1 nreg ref s vss sky130_fd_pr__nfet_01v8 w=8 l=1

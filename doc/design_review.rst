@@ -237,19 +237,20 @@ specification in use, minor ones could hide a fault or cost margin.
      - With C_I on its rail until the amplitude passes the balance and a weak proportional path,
        the amplitude heads 43% to 54% above the balance at ff, 125 C.
      - serious
-     - C_I is clamped just below the steering range, and the start-up bench prints overshoot_pct and
-       ends with an error above 10%.
+     - C_I is clamped just below the steering range, and XCK kicks it into the steering range when
+       the latch trips; the start-up bench prints overshoot_pct and ends with an error above 10%.
      - the start-up bench at every corner (reports/startup.md); tests/startup.test (9.9% passes and
        10.1% fails, with the peak early and late)
-     - open (the overshoot exceeds 10% at some corners; reports/startup.md and
-       doc/regulator.md, section Overshoot)
+     - open (met at six corners; at ff_cold xi's swing lies 14.9% above its settled value just
+       after the trip; reports/startup.md and doc/regulator.md, section Results)
    * - PI4
      - A copy taken from the regulated diode never nulls; small copies, the pair's own 2 mV and the
        copies' output conductance put 20% to 30% of mismatch samples below 80% at ff, 125 C.
      - serious
-     - The pair's two drain currents are copied separately by long devices (pfet 0.5 / 20 um,
-       about 1/640); the pair is 32 um2 a side; the trip is centred near 85% (MFT 13.8 times the
-       follower).
+     - The pair's two drain currents are copied separately by long devices (two pfet 1 / 20 um in
+       series, 1/640 by size); the fold is nfet 2 / 16 um; the trip comparator's pair is 16 / 2 um;
+       the pair is 32 um2 a side; the trip is centred near 85% (MFT 13.8 times the follower).
      - the start-up bench at seven corners (trip at 80% to 90%); 20 fixed-seed samples at ss_cold
        and ff_hot outside CI (reports/startup_mc.md, make characterise)
-     - open (reports/startup_mc.md)
+     - open (reports/startup_mc.md, run on commit aa0b7ae before the copies and the comparator
+       were enlarged, and not run again)

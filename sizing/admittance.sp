@@ -4,16 +4,16 @@ gm_core and transconductor admittances for the sizing flow
 * the finger counts output_fingers and mg_fingers after this title.
 
 * gm_core and its integral path with the boost switched by boost_on, the pair
-* driven by the detector at zero amplitude as in xo16m; Vamp and Vref offset the
-* pair's gates. hold is low and ci is free, so ci lies at its lower clamp and
-* the integral path gives its largest current, as during start-up. Everything
-* is enabled, with en_n on ground and enb on vdd.
+* driven by the detector at zero amplitude as in xo16m; Vamp and Vref offset
+* the pair's gates. hold and tripped are low and ci is free, so ci lies at its
+* lower clamp and the integral path gives its largest current, as during
+* start-up. Everything is enabled, with en_n on ground and enb on vdd.
 Vdd vdd 0 {vdd}
 Vboost boost 0 {vdd * boost_on}
 Vamp amp det_amp 0
 Vref ref det_ref 0
 Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
-Xint det_ref bias nbias na nbd nreg tail 0 vdd vdd 0 integrator
+Xint det_ref bias nbias na nbd nreg tail 0 0 vdd vdd 0 integrator
 Xdet xi det_amp det_ref bias det_trip pbias nbias 0 vdd vdd 0 detector
 I1 0 xi dc 0 ac 0
 I2 0 xo dc 0 ac 0

@@ -11,7 +11,7 @@ Vd vd 0 {vd_point}
 Eamp amp ref vd 0 1
 Xdet 0 amp_det ref bias trip pbias nbias 0 vdd vdd 0 detector
 Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
-Xint ref bias nbias na nbd nreg tail 0 vdd vdd 0 integrator
+Xint ref bias nbias na nbd nreg tail 0 0 vdd vdd 0 integrator
 Vci ci_source 0 dc {ci_point} ac 0
 Rci ci_source xint.ci 1e-3
 .csparam ci_point={ci_point}
@@ -24,6 +24,8 @@ Itest_nbd 0 nbd dc 0 ac 0
 Itest_nan 0 xcore.nan dc 0 ac 0
 Itest_s 0 xint.s dc 0 ac 0
 Itest_af 0 xint.af dc 0 ac 0
+Itest_bi 0 xint.bi dc 0 ac 0
+Itest_ai 0 xint.ai dc 0 ac 0
 
 * C_I alone at the same bias
 Vcap cap 0 dc {ci_point} ac 0
@@ -125,6 +127,18 @@ let z = mag(v(xint.af))
 let target = z[0] / sqrt(2)
 meas ac af_hz when z=$&target fall=1
 alter itest_af acmag = 0
+alter itest_bi acmag = 1
+ac dec 20 100 100g
+let z = mag(v(xint.bi))
+let target = z[0] / sqrt(2)
+meas ac bi_hz when z=$&target fall=1
+alter itest_bi acmag = 0
+alter itest_ai acmag = 1
+ac dec 20 100 100g
+let z = mag(v(xint.ai))
+let target = z[0] / sqrt(2)
+meas ac ai_hz when z=$&target fall=1
+alter itest_ai acmag = 0
 
 * Conductance and capacitance at ci with its devices, at 1 kHz
 alter vci acmag = 1

@@ -718,10 +718,10 @@ proc sizing::regulator {corner ci_point {vd_point 0.0}} {
     variable root
     variable gain_step
     variable steer_step
-    require_nodes cells/xo16m.spice integrator {ci s af}
+    require_nodes cells/xo16m.spice integrator {ci s af bi ai}
     require_nodes cells/gm_core.spice gm_core {nan}
     set name sizing_regulator_$corner
-    set nodes {nreg na nbd nan s af}
+    set nodes {nreg na nbd nan s af bi ai}
     set wanted {i_out_ua i_integral_ua i_ci_na gm_mrd_us ci_v pair_points ci_points c_i_pf ci_g ci_c}
     foreach node $nodes {
         lappend wanted ${node}_hz

@@ -2,18 +2,18 @@ Integral path's range and steering of the regulated output
 * The runner places the model lines, .temp, .param vdd, the cells and the finger
 * count output_fingers after this title.
 
-* gm_core and its integral path with the boost off and hold low, enabled with
-* en_n on ground and enb on vdd. The detector sets ref and bias, and amp = ref
-* + vd comes from a source, so the detector's own amp_det is left open. Its
-* input is on ground, since the coupling capacitor passes no DC. Vci forces ci
-* through Rci, which stands at 1e15 ohm while ci is left free.
+* gm_core and its integral path with the boost off and hold and tripped low,
+* enabled with en_n on ground and enb on vdd. The detector sets ref and bias,
+* and amp = ref + vd comes from a source, so the detector's own amp_det is left
+* open. Its input is on ground, since the coupling capacitor passes no DC. Vci
+* forces ci through Rci, which stands at 1e15 ohm while ci is left free.
 Vdd vdd 0 {vdd}
 Vboost boost 0 0
 Vd vd 0 0
 Eamp amp ref vd 0 1
 Xdet 0 amp_det ref bias trip pbias nbias 0 vdd vdd 0 detector
 Xcore xi xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
-Xint ref bias nbias na nbd nreg tail 0 vdd vdd 0 integrator
+Xint ref bias nbias na nbd nreg tail 0 0 vdd vdd 0 integrator
 Vci ci_source 0 0.9
 Rci ci_source xint.ci 1e15
 

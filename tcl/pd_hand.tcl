@@ -51,16 +51,17 @@ namespace eval pd {
             {gm_core XMB_1 nfet 8 0.5} {gm_core XMB_2 nfet 8 0.5} {gm_core XMB_3 nfet 8 0.5}
             {gm_core XMB_4 nfet 8 0.5} {gm_core XMA_3 nfet 8 0.5} {gm_core XMA_4 nfet 8 0.5}
             {gm_core XMPD_2 nfet 8 0.5} {gm_core XMT nfet 13.5 1}}}
-        {node {af, copy of A over its fold} stack stack_copy blocking {XMAI} devices {
-            {integrator XMAI pfet 0.5 20} {integrator XMAF nfet 1 8}}}
-        {node {ci low} stack stack_ci blocking {XMBI} devices {
-            {integrator XMBI pfet 0.5 20} {integrator XMCH pfet 0.5 20} {integrator XMHI nfet 0.42 1}}}
+        {node {af, copy of A over its fold} stack stack_copy blocking {XMAI_1 XMAI_2} devices {
+            {integrator XMAI_1 pfet 1 20} {integrator XMAI_2 pfet 1 20} {integrator XMAF nfet 2 16}}}
+        {node {ci low} stack stack_ci blocking {XMBI_1 XMBI_2} devices {
+            {integrator XMBI_1 pfet 1 20} {integrator XMBI_2 pfet 1 20} {integrator XMCH pfet 0.5 20}
+            {integrator XMHI nfet 0.42 1}}}
         {node {nreg high, steering} stack stack_steering blocking {XMS1 XMS2} devices {
             {integrator XMS1 nfet 8 1} {integrator XMS2 nfet 8 1} {integrator XMST nfet 5.6 1}}}
         {node {nreg high, boost sink} stack stack_boost_sink blocking {XMSW} devices {
             {gm_core XMSW nfet 2 0.5} {gm_core XMK nfet 5 1}}}
         {node {cm and trip_n high, comparator} stack stack_comparator blocking {XMCA XMCB} devices {
-            {detector XMCA nfet 8 0.5} {detector XMCB nfet 8 0.5} {detector XMCT nfet 1.25 1}}}
+            {detector XMCA nfet 16 2} {detector XMCB nfet 16 2} {detector XMCT nfet 1.25 1}}}
         {node {xo, regulated output} stack stack_output blocking {XMRO_1 XMRO_2 XMRO_3 XMRO_4} devices {
             {gm_core XMRO_1 pfet 35 0.5} {gm_core XMRO_2 pfet 35 0.5} {gm_core XMRO_3 pfet 35 0.5}
             {gm_core XMRO_4 pfet 35 0.5} {gm_core XMG_1 nfet 40 0.3} {gm_core XMG_2 nfet 40 0.3}
@@ -688,7 +689,8 @@ proc pd::report {facts} {
     }
     lappend out ""
     lappend out "Every other MOS device is on with vds near 0, a diode on a node tied to its rail, or has\
-        every terminal on one rail. tcl/pd_hand.tcl gives the reason for each group." ""
+        every terminal on one rail. tcl/pd_hand.tcl gives the reason for each group.\
+        The MIM capacitors carry no DC current and are left out of the sum." ""
 
     # Sum against the testbench
     lappend out "## Sum against the testbench" ""

@@ -10,7 +10,7 @@ Xdet xi amp_det ref bias trip pbias nbias 0 vdd vdd 0 detector
 Eamp amp ref vd 0 1
 Vd vd 0 dc 0
 Xcore core_xi core_xo boost amp ref pbias nbias 0 vdd nreg nbd na tail vdd 0 gm_core
-Xint ref bias nbias na nbd nreg tail hold vdd vdd 0 integrator
+Xint ref bias nbias na nbd nreg tail hold 0 vdd vdd 0 integrator
 Vci xint.ci 0 dc 0.9
 .control
 save all @m.xint.xms1.msky130_fd_pr__nfet_01v8[id]

@@ -109,15 +109,17 @@ XMT tail vss vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1
 
 * Integrator's copy of A over its fold diode, na high
 .subckt stack_copy supply vss
-XMAI af supply supply supply sky130_fd_pr__pfet_01v8 w=0.5 l=20
-XMAF af af vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
+XMAI_1 ai supply supply supply sky130_fd_pr__pfet_01v8 w=1 l=20
+XMAI_2 af supply ai supply sky130_fd_pr__pfet_01v8 w=1 l=20
+XMAF af af vss vss sky130_fd_pr__nfet_01v8 w=2 l=16
 .ends stack_copy
 
 * ci held low by the hold switch, under the copy of B and the high clamp.
 * XMCH's gate is on vss in place of tail, which the pair leaves within 50 mV
 * of vss. Its n-well on the supply draws from both of its junctions.
 .subckt stack_ci supply vss
-XMBI ci supply supply supply sky130_fd_pr__pfet_01v8 w=0.5 l=20
+XMBI_1 bi supply supply supply sky130_fd_pr__pfet_01v8 w=1 l=20
+XMBI_2 ci supply bi supply sky130_fd_pr__pfet_01v8 w=1 l=20
 XMCH vss vss ci supply sky130_fd_pr__pfet_01v8 w=0.5 l=20
 XMHI ci supply vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 .ends stack_ci
@@ -137,8 +139,8 @@ XMK nk vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=1
 
 * Comparator with cm high, amp, trip_ref and nbias low and trip held low
 .subckt stack_comparator supply vss
-XMCA supply vss ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-XMCB supply vss ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMCA supply vss ctail vss sky130_fd_pr__nfet_01v8 w=16 l=2
+XMCB supply vss ctail vss sky130_fd_pr__nfet_01v8 w=16 l=2
 XMCT ctail vss vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1
 .ends stack_comparator
 

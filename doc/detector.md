@@ -12,11 +12,13 @@ xi is coupled into the node d through XCC (0.5 pF), and XRD (135 um, about 1 MOh
 | XMFP, XCPK, XMSP | peak follower (1 / 1 um) with its 1 pF hold capacitor and its sink |
 | XMFR, XMSR | replica follower, 32 times as wide, same gate level and sink: ref |
 | XMFT, XMST | trip replica, 13.8 times as wide: trip_ref |
-| XMCA, XMCB, XMCT, XMCD, XMCO | trip comparator, trip_n low once amp rises above trip_ref |
+| XMCA, XMCB, XMCT, XMCD, XMCO | trip comparator (pair 16 / 2 um, load 4 / 4 um), trip_n low once amp rises above trip_ref |
 | XMTN, XMTP | output inverter with a high threshold (NMOS 0.42 / 2 um, PMOS 1 / 0.5 um): trip |
 | XMCU, XMCZ | power-down ties of cm and trip_n to vdd |
 
-Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 13.8 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of 175 to 182 mV at -40 C, 210 mV at 27 C and 265 to 271 mV at 125 C, and the trip comparator fires at 85.3% to 88.0% of that (the runs of reports/startup.md; with MFT 11 times as wide it fired at 81% to 86%). These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's input pair is 8 / 0.5 um a side, so its tail keeps its headroom at ss, -40 C. Its output can fall no lower than its tail node, about 0.35 V, which lies near the threshold of the latch's NMOS at ff, -40 C. A comparator that drove the latch directly set it falsely once the buffer began to switch (at ff_cold, 262 us after en, with 24 mV at xi), so the output inverter restores trip to the rails first. The followers' drains hang from enb, so with en low amp, ref and trip_ref are pulled to vss with no current (doc/buffer.md).
+Every follower runs in weak inversion from the same sink current, about 1/60 of I_ref. With no swing, ref sits nUt ln 32 above amp and trip_ref nUt ln 13.8 above it. The peak follower conducts only near the peaks of d, so its output lies below the peak by about two nUt. The pair in gm_core therefore balances at a swing of 175 to 182 mV at -40 C, 210 mV at 27 C and 265 to 271 mV at 125 C, and the trip comparator fires at 85.3% to 88.0% of that (the runs of reports/startup.md; with MFT 11 times as wide it fired at 81% to 86%). These figures come from a ramp of a clean 16 MHz swing into the detector alone at each corner, with the deck tests/cases/detector_ramp.sp run through ngspice::run with each corner's header (it prints a_trip_mv and a_bal_mv). The comparator's output can fall no lower than its tail node, which lies near the threshold of the latch's NMOS at ff, -40 C. At the end of the ramp the tail node sits at 0.20 V at ss, -40 C, 0.33 V at tt and 0.42 V at ff, -40 C (v(xdet.ctail) at 199 us, from a copy of that deck run with each corner's header), so the tail keeps its headroom at ss, -40 C. A comparator that drove the latch directly set it falsely once the buffer began to switch (at ff_cold, 262 us after en, with 24 mV at xi), so the output inverter restores trip to the rails first. The followers' drains hang from enb, so with en low amp, ref and trip_ref are pulled to vss with no current (doc/buffer.md).
+
+The comparator's pair is 16 / 2 um a side and its load 4 / 4 um, because their mismatch set most of the trip's spread. With a pair of 8 / 0.5 um and a load of 2 / 1 um, 20 fixed-seed mismatch samples at ss_cold of tests/cases/detector_ramp.sp gave a mean trip of 87.5% of the balance with a standard deviation of 4.8 points. The same samples give a mean of 87.0% and a standard deviation of 2.2 points with the present sizes, so the comparator's pair and load were the larger part of the spread. The rest, with sample 17 lowest at 80.9%, was not traced to its devices. Without mismatch the larger devices move the ramp's trip by 0.1 to 0.2 points, from 86.4% to 86.5% at ss, -40 C, 86.2% to 86.3% at tt and 88.0% to 88.3% at ff, -40 C, in the same copy of the deck.
 
 The gate bias is chosen for the pair's window at ss, -40 C, 1.62 V (xo16m design review, DR16). There the pair's tail must stay above about 0.1 V and device A must stay saturated below a gate level of about 1.0 V (doc/gm_core.md, section Regulation), and ref and amp sit near 0.8 V. At ff, -40 C, 1.98 V they sit near 1.07 V, inside that corner's wider window.
 

@@ -35,14 +35,14 @@ Each row is one node that power-down holds at a rail, with the devices that hold
 | boost low | boost_latch | **XMEP1**, XMEP2 | 2 × pfet 0.84/0.3 | 1.26 | stack | 4.357 | 4.357 |
 | tripped low | boost_latch | XMQP1, **XMQP2** | 2 × pfet 0.84/0.3 | 1.80 | stack | 1.981 | 1.981 |
 | na and nbd high, pair | gm_core | XMPD_1, **XMA_1**, **XMA_2**, **XMB_1**, **XMB_2**, **XMB_3**, **XMB_4**, **XMA_3**, **XMA_4**, XMPD_2, XMT | 10 × nfet 8/0.5, nfet 13.5/1 | 1.76 | stack | 15.840 | 15.840 |
-| af, copy of A over its fold | integrator | **XMAI**, XMAF | pfet 0.5/20, nfet 1/8 | 1.64 | stack | 1.886 | 1.886 |
-| ci low | integrator | **XMBI**, XMCH, XMHI | 2 × pfet 0.5/20, nfet 0.42/1 | 1.80 | stack | 6.145 | 6.145 |
+| af, copy of A over its fold | integrator | **XMAI_1**, **XMAI_2**, XMAF | 2 × pfet 1/20, nfet 2/16 | 1.65 | stack | 1.732 | 1.732 |
+| ci low | integrator | **XMBI_1**, **XMBI_2**, XMCH, XMHI | 2 × pfet 1/20, pfet 0.5/20, nfet 0.42/1 | 1.80 | stack | 5.645 | 5.645 |
 | nreg high, steering | integrator | **XMS1**, **XMS2**, XMST | 2 × nfet 8/1, nfet 5.6/1 | 1.77 | stack | 3.985 | 3.985 |
 | nreg high, boost sink | gm_core | **XMSW**, XMK | nfet 2/0.5, nfet 5/1 | 1.79 | stack | 1.931 | 1.931 |
-| cm and trip_n high, comparator | detector | **XMCA**, **XMCB**, XMCT | 2 × nfet 8/0.5, nfet 1.25/1 | 1.74 | stack | 3.842 | 3.842 |
+| cm and trip_n high, comparator | detector | **XMCA**, **XMCB**, XMCT | 2 × nfet 16/2, nfet 1.25/1 | 1.73 | stack | 3.872 | 3.872 |
 | xo, regulated output | gm_core | **XMRO_1**, **XMRO_2**, **XMRO_3**, **XMRO_4**, XMG_1, XMG_2, XMG_3, XMG_4, XMG_5, XMG_6 | 4 × pfet 35/0.5, 6 × nfet 40/0.3 | 1.77 | stack | 21.762 | 21.762 |
 
-Each figure is the current that its device or stack draws from a supply source of its own, so it holds the channel leakage, the junction current and the gate-induced drain leakage alike. Gate tunnelling is off in these models. The schematic gives no drain or source area (the kit's device subcircuits default to ad = as = 0), so nearly all the junction current is the gmin of 1e-12 S that ngspice places across each junction, about 1.8 pA for each junction at vdd. This is why XMCH is in the ci row although its source and drain are both low. Its n-well is on vdd, so it draws two such junction currents. With gmin set to 1e-15 S the testbench gives 0.085 nA instead of 0.180 nA.
+Each figure is the current that its device or stack draws from a supply source of its own, so it holds the channel leakage, the junction current and the gate-induced drain leakage alike. Gate tunnelling is off in these models. The schematic gives no drain or source area (the kit's device subcircuits default to ad = as = 0), so nearly all the junction current is the gmin of 1e-12 S that ngspice places across each junction, about 1.8 pA for each junction at vdd. This is why XMCH is in the ci row although its source and drain are both low. Its n-well is on vdd, so it draws two such junction currents. With gmin set to 1e-15 S the testbench gives 0.084 nA instead of 0.179 nA.
 
 ## Resistors
 
@@ -65,14 +65,14 @@ No resistor is a path from vdd to vss of its own.
 | XRH2_1 | c_xo | bottom2 and vss | both ends on vss, as the bottom plate is held there |
 | XRH3_1 | c_xo | bottom3 and vss | both ends on vss, as the bottom plate is held there |
 
-Every other MOS device is on with vds near 0, a diode on a node tied to its rail, or has every terminal on one rail. tcl/pd_hand.tcl gives the reason for each group.
+Every other MOS device is on with vds near 0, a diode on a node tied to its rail, or has every terminal on one rail. tcl/pd_hand.tcl gives the reason for each group. The MIM capacitors carry no DC current and are left out of the sum.
 
 ## Sum against the testbench
 
 | figure | value |
 |---|---|
-| hand sum | 0.1800 nA |
-| benches/pd.sp, i_pd_na | 0.1800 nA |
+| hand sum | 0.1793 nA |
+| benches/pd.sp, i_pd_na | 0.1793 nA |
 | difference | -0.00% |
 | bound | 30% |
 
@@ -83,6 +83,6 @@ The sum lies within the bound. The largest row is r low, replica under the open 
 | netlist | MD5 |
 |---|---|
 | cells/gm_core.spice | 7c0c15187516e0fb4677cbc63d401299 |
-| cells/xo16m.spice | 6e940d19ee7890f5f58b1eb46a3e0b98 |
+| cells/xo16m.spice | 441d40d60eba58c0d1ad0d681f9eb01d |
 | build/spice/c_xi.spice | 521e5fe9a10d354a36c352b78ab0a392 |
 | build/spice/c_xo.spice | d76f9d9a0bbc927ee0f068591d17bd35 |

@@ -10,15 +10,15 @@ The transconductor's admittances come from a replica of its fingers, copied from
 
 | corner | I_ref (uA) | tail (uA) | largest regulated (uA) | start-up (uA) | gm (mS) | gds (uS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.10 | 14.4 | 972.2 | 1275.0 | 19.116 | 272.5 | 430 | 57.8 | 37 |
-| tt_cold | 3.75 | 10.7 | 670.6 | 884.4 | 16.916 | 223.4 | 435 | 57.7 | 37 |
-| tt_hot | 7.54 | 21.2 | 1507.9 | 1964.8 | 21.434 | 357.6 | 428 | 57.8 | 38 |
-| ss_cold | 2.96 | 8.3 | 500.8 | 662.7 | 13.453 | 169.2 | 427 | 55.8 | 42 |
-| ss_hot | 5.74 | 16.0 | 1116.2 | 1456.5 | 17.332 | 268.0 | 420 | 55.9 | 43 |
-| ff_cold | 4.97 | 14.2 | 920.1 | 1212.0 | 21.481 | 300.2 | 442 | 59.7 | 31 |
-| ff_hot | 10.44 | 29.4 | 2111.8 | 2750.4 | 26.739 | 489.6 | 436 | 59.9 | 32 |
+| tt | 5.10 | 14.4 | 969.1 | 1272.0 | 19.084 | 272.0 | 429 | 57.8 | 37 |
+| tt_cold | 3.75 | 10.7 | 667.3 | 881.1 | 16.868 | 222.8 | 435 | 57.7 | 37 |
+| tt_hot | 7.54 | 21.2 | 1505.4 | 1962.3 | 21.416 | 357.2 | 428 | 57.8 | 38 |
+| ss_cold | 2.96 | 8.3 | 498.6 | 660.5 | 13.417 | 168.8 | 427 | 55.8 | 42 |
+| ss_hot | 5.74 | 16.0 | 1115.4 | 1455.7 | 17.326 | 267.8 | 420 | 55.9 | 43 |
+| ff_cold | 4.97 | 14.2 | 915.3 | 1207.1 | 21.420 | 299.2 | 442 | 59.7 | 31 |
+| ff_hot | 10.44 | 29.4 | 2105.7 | 2744.2 | 26.704 | 488.8 | 436 | 59.9 | 32 |
 
-The largest start-up current into the transconductor is 2750 uA, at ff_hot, of which 2112 uA is the regulated branch's largest and the rest the boost.
+The largest start-up current into the transconductor is 2744 uA, at ff_hot, of which 2106 uA is the regulated branch's largest and the rest the boost.
 
 ## Negative resistance and loaded Q
 
@@ -26,24 +26,24 @@ The load capacitors are the emitted arrays at each corner's MIM model. rneg is -
 
 | corner | code | C_XI (pF) | C_XO (pF) | rneg (ohm) | fosc (ppm from 16 MHz) | |Sv| | Q_L / Q | 1 - Q_L/Q |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 15.50 | 15.50 | 1549 | -1.7 | 17.22 | 0.607 | 39.3% |
-| tt | 0 | 12.53 | 12.53 | 1337 | +22.9 | 20.30 | 0.528 | 47.2% |
-| tt_cold | 15 | 15.50 | 15.50 | 1614 | -2.7 | 16.53 | 0.658 | 34.2% |
-| tt_cold | 0 | 12.53 | 12.53 | 1442 | +21.8 | 19.78 | 0.581 | 41.9% |
-| tt_hot | 15 | 15.50 | 15.50 | 1425 | +0.2 | 16.75 | 0.526 | 47.4% |
-| tt_hot | 0 | 12.54 | 12.54 | 1195 | +25.1 | 19.28 | 0.447 | 55.3% |
-| ss_cold | 15 | 17.41 | 17.41 | 1574 | -15.5 | 12.47 | 0.741 | 25.9% |
-| ss_cold | 0 | 14.06 | 14.06 | 1610 | +7.5 | 15.53 | 0.674 | 32.6% |
-| ss_hot | 15 | 17.41 | 17.41 | 1555 | -13.5 | 13.61 | 0.628 | 37.2% |
-| ss_hot | 0 | 14.07 | 14.07 | 1462 | +9.7 | 16.39 | 0.553 | 44.7% |
-| ff_cold | 15 | 13.69 | 13.69 | 1384 | +12.4 | 21.02 | 0.552 | 44.8% |
-| ff_cold | 0 | 11.08 | 11.08 | 1106 | +38.5 | 24.04 | 0.471 | 52.9% |
-| ff_hot | 15 | 13.69 | 13.69 | 1113 | +16.8 | 19.22 | 0.405 | 59.5% |
-| ff_hot | 0 | 11.08 | 11.08 | 861 | +43.8 | 21.04 | 0.331 | 66.9% |
+| tt | 15 | 15.50 | 15.50 | 1550 | -1.7 | 17.20 | 0.607 | 39.3% |
+| tt | 0 | 12.53 | 12.53 | 1338 | +22.9 | 20.28 | 0.528 | 47.2% |
+| tt_cold | 15 | 15.50 | 15.50 | 1615 | -2.7 | 16.50 | 0.658 | 34.2% |
+| tt_cold | 0 | 12.53 | 12.53 | 1444 | +21.8 | 19.75 | 0.582 | 41.8% |
+| tt_hot | 15 | 15.50 | 15.50 | 1425 | +0.2 | 16.74 | 0.527 | 47.3% |
+| tt_hot | 0 | 12.54 | 12.54 | 1196 | +25.0 | 19.28 | 0.448 | 55.2% |
+| ss_cold | 15 | 17.41 | 17.41 | 1573 | -15.5 | 12.44 | 0.741 | 25.9% |
+| ss_cold | 0 | 14.06 | 14.06 | 1610 | +7.5 | 15.50 | 0.674 | 32.6% |
+| ss_hot | 15 | 17.41 | 17.41 | 1555 | -13.5 | 13.60 | 0.628 | 37.2% |
+| ss_hot | 0 | 14.07 | 14.07 | 1463 | +9.7 | 16.39 | 0.553 | 44.7% |
+| ff_cold | 15 | 13.69 | 13.69 | 1386 | +12.4 | 20.99 | 0.553 | 44.7% |
+| ff_cold | 0 | 11.08 | 11.08 | 1108 | +38.5 | 24.01 | 0.472 | 52.8% |
+| ff_hot | 15 | 13.69 | 13.69 | 1114 | +16.8 | 19.22 | 0.406 | 59.4% |
+| ff_hot | 0 | 11.08 | 11.08 | 862 | +43.7 | 21.04 | 0.332 | 66.8% |
 
-The least negative resistance at code 15 is 1113 ohm at ff_hot, against the specification's 750 ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here.
+The least negative resistance at code 15 is 1114 ohm at ff_hot, against the specification's 750 ohm. Note that ngspice applies no temperature coefficient to res_xhigh_po_0p35, so R_B keeps its 27 C value at every temperature here.
 
-The same run repeats ss_cold with R_B drawn 17.7% longer in a copy of gm_core (7.77 um for 6.6 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives 504 uA into the transconductor and 1450 ohm at code 15, above the specification's 750 ohm.
+The same run repeats ss_cold with R_B drawn 17.7% longer in a copy of gm_core (7.77 um for 6.6 um), which stands for R_B at -40 C with a temperature coefficient of -2.5e-3/K. The boost-on bias then gives 502 uA into the transconductor and 1448 ohm at code 15, above the specification's 750 ohm.
 
 ## Regulated branch alone
 
@@ -51,13 +51,13 @@ With the boost off, the regulated branch alone gives this negative resistance at
 
 | corner | I_MG (uA) | rneg (ohm) |
 |---|---|---|
-| tt | 972.2 | 1603 |
-| tt_cold | 670.6 | 1620 |
-| tt_hot | 1507.9 | 1521 |
-| ss_cold | 500.8 | 1446 |
-| ss_hot | 1116.2 | 1542 |
-| ff_cold | 920.1 | 1510 |
-| ff_hot | 2111.8 | 1256 |
+| tt | 969.1 | 1603 |
+| tt_cold | 667.3 | 1619 |
+| tt_hot | 1505.4 | 1521 |
+| ss_cold | 498.6 | 1444 |
+| ss_hot | 1115.4 | 1541 |
+| ff_cold | 915.3 | 1512 |
+| ff_hot | 2105.7 | 1257 |
 
 ## Settled supply current
 
@@ -65,15 +65,15 @@ The regulation loop holds the amplitude at xi at the detector's balance, where a
 
 | corner | A (mV) | critical gm (mS) | class limit (uA) | settled (uA) | largest regulated (uA) | fixed branches (uA) | settled supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 209.5 | 1.025 | 107 | 122 | 972 | 40.1 | 162 |
-| tt_cold | 178.0 | 0.957 | 85 | 96 | 671 | 29.6 | 126 |
-| tt_hot | 267.0 | 1.151 | 154 | 175 | 1508 | 58.9 | 234 |
-| ss_cold | 182.2 | 1.026 | 94 | 106 | 501 | 23.0 | 129 |
-| ss_hot | 271.0 | 1.175 | 159 | 182 | 1116 | 44.6 | 226 |
-| ff_cold | 174.6 | 0.933 | 81 | 92 | 920 | 39.9 | 132 |
-| ff_hot | 264.9 | 1.210 | 160 | 183 | 2112 | 82.1 | 265 |
+| tt | 210.3 | 1.024 | 108 | 122 | 969 | 40.1 | 162 |
+| tt_cold | 178.9 | 0.956 | 85 | 97 | 667 | 29.6 | 126 |
+| tt_hot | 267.6 | 1.150 | 154 | 176 | 1505 | 58.9 | 234 |
+| ss_cold | 183.0 | 1.026 | 94 | 106 | 499 | 23.0 | 129 |
+| ss_hot | 271.9 | 1.175 | 160 | 182 | 1115 | 44.6 | 227 |
+| ff_cold | 175.2 | 0.931 | 82 | 93 | 915 | 39.9 | 132 |
+| ff_hot | 264.3 | 1.208 | 160 | 182 | 2106 | 82.1 | 264 |
 
-The highest settled supply of gm_core is 265 uA, at ff_hot, against the specification's 250 uA for the whole block, which still has to carry the detector and the buffer.
+The highest settled supply of gm_core is 264 uA, at ff_hot, against the specification's 250 uA for the whole block, which still has to carry the detector and the buffer.
 At every corner the largest regulated current exceeds the settled current, so the loop can hold the amplitude.
 
 ## Split of C_XI against C_XO
@@ -82,8 +82,8 @@ The sweep holds CL at 8.0 pF (the two sides in series with their pads and device
 
 | corner | best C_XI (pF) | C_XO (pF) | rneg (ohm) | -G_in (uS) | rneg at the equal split (ohm) |
 |---|---|---|---|---|---|
-| ss_cold | 10.75 | 21.81 | 1667 | 186.1 | 1613 |
-| tt | 8.75 | 35.10 | 1694 | 174.6 | 1482 |
+| ss_cold | 10.75 | 21.81 | 1667 | 186.5 | 1613 |
+| tt | 8.75 | 35.10 | 1693 | 174.9 | 1483 |
 
 ## Proportional-plus-integral regulator
 
@@ -91,13 +91,13 @@ The table sums up the loop at each corner from the sections below. The ratio to 
 
 | corner | crossover (1/s) | phase margin (deg) | slowest tau (us) | C_I (pF) | w_z (1/s) | integral largest (uA) | over the settled need | proportional / integral |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.05e+04 | 59.7 | 40.6 | 2.911 | 31200 | 268 | 2.20 | 2.82 |
-| tt_cold | 4.56e+04 | 59.9 | 42.8 | 2.911 | 31763 | 170 | 1.76 | 3.03 |
-| tt_hot | 5.64e+04 | 63.4 | 35.3 | 2.911 | 28289 | 443 | 2.53 | 2.66 |
-| ss_cold | 2.87e+04 | 85.6 | 32.9 | 3.262 | 10594 | 120 | 1.13 | 3.16 |
-| ss_hot | 3.84e+04 | 66.9 | 49.6 | 3.262 | 18398 | 316 | 1.74 | 2.74 |
-| ff_cold | 6.38e+04 | 56.9 | 32.9 | 2.578 | 42401 | 245 | 2.66 | 2.92 |
-| ff_hot | 8.17e+04 | 62.9 | 24.0 | 2.578 | 37812 | 643 | 3.51 | 2.59 |
+| tt | 4.6e+04 | 66.7 | 40.0 | 2.911 | 18958 | 266 | 2.17 | 2.85 |
+| tt_cold | 3.98e+04 | 68.9 | 42.9 | 2.911 | 16464 | 167 | 1.73 | 3.07 |
+| tt_hot | 5.34e+04 | 67.5 | 34.4 | 2.911 | 19766 | 441 | 2.51 | 2.67 |
+| ss_cold | 2.64e+04 | 87.7 | 34.7 | 3.262 | 4947 | 118 | 1.11 | 3.20 |
+| ss_hot | 3.68e+04 | 69.5 | 49.1 | 3.262 | 14156 | 315 | 1.73 | 2.75 |
+| ff_cold | 5.7e+04 | 65.1 | 32.2 | 2.578 | 23948 | 242 | 2.62 | 2.96 |
+| ff_hot | 7.73e+04 | 67.6 | 23.0 | 2.578 | 24573 | 638 | 3.50 | 2.61 |
 
 The regulator is taken at vd = amp - ref = 0 with the boost off (sizing/steering.sp and sizing/regulator.sp). The detector sets ref and bias, amp = ref + vd comes from a source, and ci is either forced by a source or left free. The settled current is the regulated output of the section on the settled supply current, taken at the detector's balance A of each corner. ci_0 is the ci at which the integral path alone gives that current at vd = 0, read from a sweep of ci between its two clamps. At ci_0, g_p is the fall of the regulated output per volt of vd and the integrator's slope is the current into ci per volt of vd, both over 2 mV either side of vd = 0. The null is the vd at which the current into ci is zero. G_s and the leak are the fall of the regulated output and of the current into ci per volt of ci, over 5 mV either side of ci_0. C_I is XCI alone, copied from cells/xo16m.spice, in an AC run at 1 MHz biased at ci_0, and the capacitance at ci adds the devices on that node, from an AC run at 1 kHz.
 
@@ -105,27 +105,27 @@ Where the integral path cannot reach the settled current, ci rests on a clamp, a
 
 | corner | settled (uA) | ci_0 (V) | vd (mV) | g_p (uA/V) | integrator slope (nA/mV) | null (mV) | G_s (uA/V) | leak (nS) | C_I (pF) | C at ci (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 122 | 0.940 | +0.0 | 7609 | 0.502 | 1.49 | 1398 | 12.55 | 2.911 | 2.959 |
-| tt_cold | 96 | 0.933 | +0.0 | 6221 | 0.542 | 0.81 | 1081 | 27.21 | 2.911 | 2.965 |
-| tt_hot | 175 | 0.921 | +0.0 | 9435 | 0.467 | 1.77 | 1689 | 7.89 | 2.911 | 2.958 |
-| ss_cold | 106 | 0.739 | +0.0 | 5046 | 0.481 | -6.47 | 369 | 112.09 | 3.262 | 3.324 |
-| ss_hot | 182 | 0.785 | +0.0 | 7311 | 0.341 | 0.61 | 1305 | 10.54 | 3.262 | 3.313 |
-| ff_cold | 92 | 1.088 | +0.0 | 7951 | 0.628 | 2.16 | 1410 | 16.05 | 2.578 | 2.625 |
-| ff_hot | 183 | 1.027 | +0.0 | 12728 | 0.650 | 2.25 | 1942 | 7.75 | 2.578 | 2.622 |
+| tt | 122 | 0.940 | +0.0 | 7612 | 0.347 | 0.84 | 1399 | 11.32 | 2.911 | 3.360 |
+| tt_cold | 97 | 0.933 | +0.0 | 6225 | 0.319 | -0.46 | 1081 | 25.49 | 2.911 | 3.367 |
+| tt_hot | 176 | 0.921 | +0.0 | 9436 | 0.371 | 1.31 | 1690 | 7.03 | 2.911 | 3.359 |
+| ss_cold | 106 | 0.738 | +0.0 | 5049 | 0.260 | -13.22 | 363 | 112.26 | 3.262 | 3.778 |
+| ss_hot | 182 | 0.785 | +0.0 | 7313 | 0.299 | 0.13 | 1304 | 9.90 | 3.262 | 3.767 |
+| ff_cold | 93 | 1.088 | +0.0 | 7953 | 0.402 | 1.47 | 1410 | 14.48 | 2.578 | 2.978 |
+| ff_hot | 182 | 1.028 | +0.0 | 12723 | 0.480 | 1.91 | 1937 | 6.65 | 2.578 | 2.975 |
 
 The integral path's largest and smallest currents are the regulated output at vd = 0 with ci forced at its lower and upper clamps, which ci reaches when left free with vd at -0.3 V and +0.3 V. MS1's own current is given beside them. The proportional path's largest is the regulated output at vd = -0.3 V with ci at its upper clamp.
 
 | corner | ci clamps (V) | MS1 largest (uA) | MS1 smallest (pA) | integral largest (uA) | integral smallest (uA) | proportional largest (uA) | integral largest / settled | proportional / integral |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.727 to 1.678 | 5.635 | 0.0066 | 268 | 7.33 | 758 | 2.20 | 2.82 |
-| tt_cold | 0.772 to 1.713 | 4.106 | 5.93e-06 | 170 | 2.93 | 514 | 1.76 | 3.03 |
-| tt_hot | 0.634 to 1.610 | 8.351 | 3.6 | 443 | 16.02 | 1179 | 2.53 | 2.66 |
-| ss_cold | 0.630 to 1.549 | 3.120 | 1.84e-05 | 120 | 0.39 | 379 | 1.13 | 3.16 |
-| ss_hot | 0.542 to 1.483 | 6.162 | 5.85 | 316 | 8.30 | 866 | 1.74 | 2.74 |
-| ff_cold | 0.904 to 1.862 | 5.554 | 2.86e-06 | 245 | 7.67 | 716 | 2.66 | 2.92 |
-| ff_hot | 0.700 to 1.723 | 11.730 | 2.09 | 643 | 27.95 | 1667 | 3.51 | 2.59 |
+| tt | 0.754 to 1.655 | 5.590 | 0.0133 | 266 | 7.33 | 758 | 2.17 | 2.85 |
+| tt_cold | 0.807 to 1.688 | 4.055 | 1.62e-05 | 167 | 2.93 | 514 | 1.73 | 3.07 |
+| tt_hot | 0.653 to 1.591 | 8.315 | 5.68 | 441 | 16.02 | 1179 | 2.51 | 2.67 |
+| ss_cold | 0.672 to 1.523 | 3.085 | 5.13e-05 | 118 | 0.39 | 379 | 1.11 | 3.20 |
+| ss_hot | 0.552 to 1.476 | 6.152 | 7 | 315 | 8.30 | 866 | 1.73 | 2.75 |
+| ff_cold | 0.931 to 1.835 | 5.482 | 8.41e-06 | 242 | 7.67 | 716 | 2.62 | 2.96 |
+| ff_hot | 0.728 to 1.688 | 11.644 | 4.83 | 638 | 27.95 | 1667 | 3.50 | 2.61 |
 
-At ss_cold the integral path's largest current is 1.13 times the settled need, short of the 1.3 times that the architecture asks for R_B's temperature coefficient. The proportional path's largest is 3.16 times the integral path's, against about four in the architecture.
+At ss_cold the integral path's largest current is 1.11 times the settled need, short of the 1.3 times that the architecture asks for R_B's temperature coefficient. The proportional path's largest is 3.20 times the integral path's, against about four in the architecture.
 
 ## Envelope model of the regulation loop
 
@@ -135,57 +135,52 @@ The crystal's envelope rate is R1/(2 L1) = 2273 per second. The model linearises
 
 K_p = (R1/(2 L1)) A dRn/dI g_p / R1 is the proportional loop gain. dRn/dI is the slope of rneg against gm at the critical gm times the slope of the large-signal gm (fundamental over A) against the mean current at a fixed amplitude. p_e = -(R1/(2 L1)) A dRn/dA / R1 is the envelope's own leak, where dRn/dA takes the slope of the large-signal gm against the amplitude at a fixed mean current. w_z = slope G_s / (C g_p) is the integral path's zero and p_ci = leak / C the leak of ci, with C the capacitance at ci. Each volt of swing at xi moves amp by close to one volt, because the detector's coupling capacitor is far larger than the follower's few femtofarads.
 
-The poles p_k are the detector's release, taken as 1 us because the follower tracks a small change of the peak within a cycle or two and the hold capacitor's droop is far faster than the envelope moves, and the nodes of both paths. Each node's pole is the corner at which its impedance to a test current falls 3 dB, from an AC run at the settled operating point, which for nreg is gm of MRD over the gate capacitance of MRD and the output fingers. Every p_k is placed in series with both paths, which costs the proportional path the phase of s and af, which it does not have.
+The poles p_k are the detector's release, taken as 1 us because the follower tracks a small change of the peak within a cycle or two and the hold capacitor's droop is far faster than the envelope moves, and the nodes of both paths. Each node's pole is the corner at which its impedance to a test current falls 3 dB, from an AC run at the settled operating point, which for nreg is gm of MRD over the gate capacitance of MRD and the output fingers. Every p_k is placed in series with both paths, which costs the proportional path the phase of s, af, ai and bi, which it does not have.
 
 The integral path's gain at DC against the proportional path's is w_z / p_ci, which the leak of ci sets.
 
 | corner | dRn/dI (ohm/uA) | K_p (1/s) | p_e (1/s) | p_e / (R1/(2 L1)) | w_z (1/s) | p_ci (1/s) | w_z / p_ci |
 |---|---|---|---|---|---|---|---|
-| tt | 1.72 | 41608 | 2769 | 1.22 | 31200 | 4242 | 7.36 |
-| tt_cold | 2.07 | 34739 | 2650 | 1.17 | 31763 | 9175 | 3.46 |
-| tt_hot | 1.30 | 49618 | 2988 | 1.31 | 28289 | 2667 | 10.61 |
-| ss_cold | 1.73 | 24175 | 2444 | 1.07 | 10594 | 33718 | 0.31 |
-| ss_hot | 1.12 | 33712 | 2681 | 1.18 | 18398 | 3181 | 5.78 |
-| ff_cold | 2.43 | 51149 | 2971 | 1.31 | 42401 | 6114 | 6.93 |
-| ff_hot | 1.44 | 73417 | 3442 | 1.51 | 37812 | 2957 | 12.79 |
+| tt | 1.72 | 41653 | 2769 | 1.22 | 18958 | 3370 | 5.63 |
+| tt_cold | 2.06 | 34791 | 2650 | 1.17 | 16464 | 7571 | 2.17 |
+| tt_hot | 1.30 | 49650 | 2989 | 1.31 | 19766 | 2091 | 9.45 |
+| ss_cold | 1.73 | 24205 | 2444 | 1.08 | 4947 | 29714 | 0.17 |
+| ss_hot | 1.12 | 33738 | 2682 | 1.18 | 14156 | 2629 | 5.39 |
+| ff_cold | 2.43 | 51210 | 2969 | 1.31 | 23948 | 4863 | 4.92 |
+| ff_hot | 1.44 | 73411 | 3437 | 1.51 | 24573 | 2236 | 10.99 |
 
 Poles p_k in series with the loop (per second):
 
-| corner | detector | nreg | na | nbd | nan | s | af |
-|---|---|---|---|---|---|---|---|
-| tt | 1e+06 | 8.45e+07 | 4.95e+08 | 4.96e+08 | 7.2e+08 | 3.09e+09 | 1.08e+07 |
-| tt_cold | 1e+06 | 8.76e+07 | 4.63e+08 | 4.64e+08 | 6.73e+08 | 2.69e+09 | 1.23e+07 |
-| tt_hot | 1e+06 | 8.82e+07 | 5.55e+08 | 5.56e+08 | 7.69e+08 | 3.53e+09 | 9.69e+06 |
-| ss_cold | 1e+06 | 8.9e+07 | 3.78e+08 | 3.79e+08 | 5.59e+08 | 2.04e+09 | 1.23e+07 |
-| ss_hot | 1e+06 | 8.71e+07 | 4.56e+08 | 4.57e+08 | 6.43e+08 | 2.65e+09 | 7.23e+06 |
-| ff_cold | 1e+06 | 8.87e+07 | 5.74e+08 | 5.75e+08 | 8.21e+08 | 3.46e+09 | 1.29e+07 |
-| ff_hot | 1e+06 | 9.34e+07 | 6.87e+08 | 6.89e+08 | 9.32e+08 | 4.62e+09 | 1.31e+07 |
+| corner | detector | nreg | na | nbd | nan | s | af | bi | ai |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1e+06 | 8.46e+07 | 4.16e+08 | 4.17e+08 | 7.21e+08 | 3.09e+09 | 1.77e+06 | 5.98e+06 | 5.98e+06 |
+| tt_cold | 1e+06 | 8.78e+07 | 3.92e+08 | 3.93e+08 | 6.73e+08 | 2.69e+09 | 1.61e+06 | 5.79e+06 | 5.78e+06 |
+| tt_hot | 1e+06 | 8.83e+07 | 4.62e+08 | 4.63e+08 | 7.7e+08 | 3.53e+09 | 1.93e+06 | 6.26e+06 | 6.26e+06 |
+| ss_cold | 1e+06 | 8.91e+07 | 3.21e+08 | 3.22e+08 | 5.59e+08 | 2.04e+09 | 1.34e+06 | 4.96e+06 | 4.96e+06 |
+| ss_hot | 1e+06 | 8.72e+07 | 3.78e+08 | 3.78e+08 | 6.43e+08 | 2.65e+09 | 1.62e+06 | 5.42e+06 | 5.42e+06 |
+| ff_cold | 1e+06 | 8.87e+07 | 4.85e+08 | 4.86e+08 | 8.21e+08 | 3.46e+09 | 1.97e+06 | 6.85e+06 | 6.85e+06 |
+| ff_hot | 1e+06 | 9.32e+07 | 5.75e+08 | 5.76e+08 | 9.33e+08 | 4.61e+09 | 2.4e+06 | 7.41e+06 | 7.41e+06 |
 
 The crossover is the highest frequency at which |L| falls through one, and the phase margin is 180 degrees plus the phase of L there. The closed-loop poles are the roots of the characteristic polynomial, the numerator plus the denominator of L, found by Laguerre's method. The kick time constant comes from the closed loop's state equations, integrated exactly over each 62.5 ns cycle after a step of 1% of the envelope, and fitted as the steady bench fits its kick: 1 us bins, the settled value from the last 5 us, and ln|gap| over the bins from 60% down to 10% of the first bin's gap.
 
 | corner | crossover (1/s) | phase margin (deg) | w_z / crossover | slowest p_k / crossover | slowest tau (us) | kick tau (us) | closed-loop poles (1/s) |
 |---|---|---|---|---|---|---|---|
-| tt | 5.05e+04 | 59.7 | 0.618 | 19.8 (detector) | 40.6 | 9.7 | -2.46e+04+3.09e+04j, -2.46e+04-3.09e+04j, -9.53e+05, -1.08e+07, -8.45e+07, -4.95e+08, -4.96e+08, -7.2e+08, -3.09e+09 |
-| tt_cold | 4.56e+04 | 59.9 | 0.696 | 21.9 (detector) | 42.8 | 11.3 | -2.34e+04+3.1e+04j, -2.34e+04-3.1e+04j, -9.61e+05, -1.23e+07, -8.76e+07, -4.63e+08, -4.64e+08, -6.73e+08, -2.69e+09 |
-| tt_hot | 5.64e+04 | 63.4 | 0.502 | 17.7 (detector) | 35.3 | 9.1 | -2.83e+04+2.89e+04j, -2.83e+04-2.89e+04j, -9.42e+05, -9.7e+06, -8.82e+07, -5.55e+08, -5.56e+08, -7.69e+08, -3.53e+09 |
-| ss_cold | 2.87e+04 | 85.6 | 0.369 | 34.8 (detector) | 32.9 | 26.0 | -3.04e+04+1.62e+04j, -3.04e+04-1.62e+04j, -9.73e+05, -1.23e+07, -8.9e+07, -3.78e+08, -3.79e+08, -5.59e+08, -2.04e+09 |
-| ss_hot | 3.84e+04 | 66.9 | 0.479 | 26.0 (detector) | 49.6 | 13.7 | -2.02e+04+1.9e+04j, -2.02e+04-1.9e+04j, -9.59e+05, -7.24e+06, -8.71e+07, -4.56e+08, -4.57e+08, -6.43e+08, -2.65e+09 |
-| ff_cold | 6.38e+04 | 56.9 | 0.665 | 15.7 (detector) | 32.9 | 7.2 | -3.04e+04-4.15e+04j, -3.04e+04+4.15e+04j, -9.43e+05, -1.29e+07, -8.87e+07, -5.74e+08, -5.75e+08, -8.21e+08, -3.46e+09 |
-| ff_hot | 8.17e+04 | 62.9 | 0.463 | 12.2 (detector) | 24.0 | 5.9 | -4.16e+04+3.93e+04j, -4.16e+04-3.93e+04j, -9.16e+05, -1.31e+07, -9.34e+07, -6.87e+08, -6.89e+08, -9.32e+08, -4.62e+09 |
+| tt | 4.6e+04 | 66.7 | 0.412 | 21.7 (detector) | 40.0 | 11.1 | -2.5e+04+2e+04j, -2.5e+04-2e+04j, -8.71e+05, -1.87e+06, -5.82e+06, -6.13e+06, -8.46e+07, -4.16e+08, -4.17e+08, -7.21e+08, -3.09e+09 |
+| tt_cold | 3.98e+04 | 68.9 | 0.414 | 25.1 (detector) | 42.9 | 13.7 | -2.33e+04-1.95e+04j, -2.33e+04+1.95e+04j, -8.78e+05, -1.7e+06, -5.65e+06, -5.91e+06, -8.78e+07, -3.92e+08, -3.93e+08, -6.73e+08, -2.69e+09 |
+| tt_hot | 5.34e+04 | 67.5 | 0.370 | 18.7 (detector) | 34.4 | 9.5 | -2.91e+04-1.9e+04j, -2.91e+04+1.9e+04j, -8.61e+05, -2.03e+06, -6.08e+06, -6.42e+06, -8.83e+07, -4.62e+08, -4.63e+08, -7.7e+08, -3.53e+09 |
+| ss_cold | 2.64e+04 | 87.7 | 0.187 | 37.9 (detector) | 34.7 | 29.2 | -2.88e+04+1.16e+04j, -2.88e+04-1.16e+04j, -8.8e+05, -1.45e+06, -4.84e+06, -5.06e+06, -8.91e+07, -3.21e+08, -3.22e+08, -5.59e+08, -2.04e+09 |
+| ss_hot | 3.68e+04 | 69.5 | 0.384 | 27.1 (detector) | 49.1 | 14.2 | -2.04e+04+1.42e+04j, -2.04e+04-1.42e+04j, -8.8e+05, -1.71e+06, -5.28e+06, -5.56e+06, -8.72e+07, -3.78e+08, -3.78e+08, -6.43e+08, -2.65e+09 |
+| ff_cold | 5.7e+04 | 65.1 | 0.420 | 17.6 (detector) | 32.2 | 8.7 | -3.11e+04+2.61e+04j, -3.11e+04-2.61e+04j, -8.63e+05, -2.07e+06, -6.68e+06, -7.01e+06, -8.87e+07, -4.85e+08, -4.86e+08, -8.21e+08, -3.46e+09 |
+| ff_hot | 7.73e+04 | 67.6 | 0.318 | 12.9 (detector) | 23.0 | 6.7 | -4.35e+04-1.97e+04j, -4.35e+04+1.97e+04j, -8.31e+05, -2.51e+06, -7.19e+06, -7.62e+06, -9.32e+07, -5.75e+08, -5.76e+08, -9.33e+08, -4.61e+09 |
 
 These results break the architecture's rules (every p_k at least 5 times above the crossover, w_z at most a third of it, a phase margin of at least 60 degrees, and the integral path's largest current at least 1.3 times the settled need at ss_cold):
 
-- At tt, w_z at 3.12e+04 per second is 0.618 of the crossover, above 0.333.
-- At tt, the phase margin is 59.7 degrees, below 60.
-- At tt_cold, w_z at 3.18e+04 per second is 0.696 of the crossover, above 0.333.
-- At tt_cold, the phase margin is 59.9 degrees, below 60.
-- At tt_hot, w_z at 2.83e+04 per second is 0.502 of the crossover, above 0.333.
-- At ss_cold, w_z at 1.06e+04 per second is 0.369 of the crossover, above 0.333.
-- At ss_hot, w_z at 1.84e+04 per second is 0.479 of the crossover, above 0.333.
-- At ff_cold, w_z at 4.24e+04 per second is 0.665 of the crossover, above 0.333.
-- At ff_cold, the phase margin is 56.9 degrees, below 60.
-- At ff_hot, w_z at 3.78e+04 per second is 0.463 of the crossover, above 0.333.
-- At ss_cold, the integral path's largest current of 119.9 uA is 1.133 times the settled need of 105.8 uA, below 1.3.
+- At tt, w_z at 1.9e+04 per second is 0.412 of the crossover, above 0.333.
+- At tt_cold, w_z at 1.65e+04 per second is 0.414 of the crossover, above 0.333.
+- At tt_hot, w_z at 1.98e+04 per second is 0.370 of the crossover, above 0.333.
+- At ss_hot, w_z at 1.42e+04 per second is 0.384 of the crossover, above 0.333.
+- At ff_cold, w_z at 2.39e+04 per second is 0.420 of the crossover, above 0.333.
+- At ss_cold, the integral path's largest current of 118.3 uA is 1.115 times the settled need of 106.1 uA, below 1.3.
 
 The model leaves out the pair's nonlinearity and the clamps, because each gain is taken at one point, while a large step moves vd and ci across their range. The device's capacitances and gds stay at the largest regulated current, as for the critical gm.
 
@@ -195,13 +190,13 @@ G is the fall of the regulated output per volt of vd from a DC sweep of gm_core 
 
 | corner | vd (mV) | G (uA/V) |
 |---|---|---|
-| tt | -17.5 | 7329 |
-| tt_cold | -18.4 | 5858 |
-| tt_hot | -18.8 | 9247 |
-| ss_cold | -26.2 | 4590 |
-| ss_hot | -26.4 | 7107 |
-| ff_cold | -12.9 | 7587 |
-| ff_hot | -13.5 | 12496 |
+| tt | -17.5 | 7330 |
+| tt_cold | -18.5 | 5860 |
+| tt_hot | -18.8 | 9248 |
+| ss_cold | -26.2 | 4589 |
+| ss_hot | -26.5 | 7107 |
+| ff_cold | -12.9 | 7588 |
+| ff_hot | -13.5 | 12492 |
 
 ## Model against the benches
 
@@ -209,9 +204,9 @@ The steady bench kicks the motional arm once it has settled at tt and fits the r
 
 | corner | model kick_tau_us | bench recovery_tau_us | ratio |
 |---|---|---|---|
-| tt | 9.661 | 17.08 | 0.566 |
+| tt | 11.11 | 19.52 | 0.569 |
 
-The bench figure comes from `tclsh benches/steady.tcl -corner tt -kick 1`, which settled at 219 mV before the kick, against the 210 mV at which the model is taken. The two time constants do not agree within 30%.
+The bench figure comes from `tclsh benches/steady.tcl -corner tt -kick 1`, which settled at 218 mV before the kick, against the 210 mV at which the model is taken. The two time constants do not agree within 30%.
 
 The start-up waveform build/benches/startup_tt/run/startup.txt is missing, so the model has not been compared with the start-up bench. Run `tclsh benches/startup.tcl -corner tt` and regenerate this report.
 
