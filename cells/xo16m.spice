@@ -62,7 +62,7 @@ XMFT enb bias trip_ref vss sky130_fd_pr__nfet_01v8 w=13.8 l=1
 XMST trip_ref nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5
 
 * Trip comparator: trip_n falls once amp rises above trip_ref. Its low level
-* is the tail node, about 0.35 V, so an inverter with a high threshold
+* is the tail node, 0.2 V to 0.42 V over the corners, so an inverter with a high threshold
 * restores trip to the rails before it reaches the latch. The pair and the
 * load are large because their mismatch set most of the trip's spread.
 XMCA cm trip_ref ctail vss sky130_fd_pr__nfet_01v8 w=16 l=2
