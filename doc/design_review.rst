@@ -254,3 +254,10 @@ specification in use, minor ones could hide a fault or cost margin.
        and ff_hot outside CI (reports/startup_mc.md, make characterise)
      - open (reports/startup_mc.md, run on commit aa0b7ae before the copies and the comparator
        were enlarged, and not run again)
+   * - CG1
+     - The trip ends the boost and steps xo's mean, so sq carries short pulses while the gate is
+       already open, and clk starts with runts.
+     - minor
+     - None in the circuit yet. doc/buffer.md states it.
+     - none
+     - open

@@ -20,7 +20,9 @@ The later stages are drawn at L = 0.5 um to keep their edges near 1 ns. With min
 
 ## Clock gate and ready
 
-g_n is a clocked inverter of tripped (XMGP1, XMGP2, XMGN2, XMGN1) that conducts only while sq is high, that is while clk is low. It needs no keeper, because sq is low only within a high pulse of clk, at most half a period while the clock runs. ready = g is its inverse (XMYN, XMYP). clk therefore starts only at the start of a low phase of sq after the trip, and stops only at the end of a high pulse after tripped falls, so no clk pulse is a runt (xo16m design review, DR11). With no swing, the input stage rests with s1 and sq high, the phase in which g_n is written, so the gate also follows tripped when there is no clock.
+g_n is a clocked inverter of tripped (XMGP1, XMGP2, XMGN2, XMGN1) that conducts only while sq is high, that is while clk is low. It needs no keeper, because sq is low only within a high pulse of clk, at most half a period while the clock runs. ready = g is its inverse (XMYN, XMYP). clk therefore starts only at the start of a low phase of sq after the trip, and stops only at the end of a high pulse after tripped falls. The gate never cuts a pulse of sq, so the stop after en falls is free of runts (xo16m design review, DR11). With no swing, the input stage rests with s1 and sq high, the phase in which g_n is written, so the gate also follows tripped when there is no clock.
+
+The start is not free of runts, because sq itself is not. The trip also ends the boost, so xo's mean steps, and the AC-coupled input stage (XCB, XRBUF) takes microseconds to bring bin back to its trip point, while the gate is already open. After ready rises, clk can therefore stay low for some cycles and then start with runt pulses, with its duty cycle outside 45% to 55% until the buffer has recovered (xo16m design review, CG1). The duty-cycle figures below, like the specification's duty row, hold in settled oscillation only.
 
 ## Enable and power-down
 
